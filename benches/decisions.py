@@ -96,7 +96,7 @@ def judge(trace, n, vdd, settle=20e-9, span=60e-9):
         raise TraceError("fewer than three ref edges")
     period = (ref_edges[-1] - ref_edges[0]) / (len(ref_edges) - 1)
     check_reset(trace, enable[0], vdd)
-    threshold = n - n // 256
+    threshold = n - n // 128 - n // 512
 
     decisions = []
     for when, after in decision_events(trace, enable[0], vdd):

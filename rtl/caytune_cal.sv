@@ -115,8 +115,10 @@ module caytune_cal (
 
     assign search_needed = ~calibrated | pending | recal | (n != n_kept);
 
-    // 4 x count > T is the same test as count > floor(T / 4)
-    assign limit_next = 10'((n_capture - (n_capture >> 8)) >> 2);
+    // The offset N/128 + N/512 (about N/100) places the chosen band so that
+    // a count one off still leaves the target inside 0.3 to 0.9 V.
+    // 4 x count > T is the same test as count > floor(T / 4).
+    assign limit_next = 10'((n_capture - (n_capture >> 7) - (n_capture >> 9)) >> 2);
     assign above      = count > limit;
     assign trial_next = (above ? trial : (trial & ~probe)) | (probe >> 1);
 

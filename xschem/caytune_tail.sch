@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {caytune_tail   1:27 NMOS tail mirror with enable} -160 -360 0 0 0.4 0.4 {}
+T {caytune_tail   NMOS tail mirror, stepped by b4 and b3} -160 -360 0 0 0.4 0.4 {}
 C {ipin.sym} -140 -300 0 0 {name=p1 lab=iref}
 C {ipin.sym} -140 -280 0 0 {name=p2 lab=en}
-C {iopin.sym} -140 -260 0 0 {name=p3 lab=src}
-C {iopin.sym} -140 -240 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -140 -220 0 0 {name=p5 lab=vss}
+C {ipin.sym} -140 -260 0 0 {name=p6 lab=b3}
+C {ipin.sym} -140 -240 0 0 {name=p7 lab=b4}
+C {iopin.sym} -140 -220 0 0 {name=p3 lab=src}
+C {iopin.sym} -140 -200 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -140 -180 0 0 {name=p5 lab=vss}
 T {series transmission gate: opens iref when en is low,
 so the reference stops at the rail; the PMOS half passes the 0.6 V gate level} 40 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -28,8 +30,8 @@ C {lab_pin.sym} 20 -10 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} -20 20 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 20 50 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 20 0 1 {name=l8 lab=vss}
-T {tail, 27 fingers of the reference: 2.7 mA from 100 uA} 340 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 20 0 0 {name=MT l=0.5u w=108u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {base, 24 fingers of the reference: 2.4 mA, sized for code 0 at fast and cold} 340 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 20 0 0 {name=MT l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -10 0 1 {name=l9 lab=src}
 C {lab_pin.sym} 280 20 0 0 {name=l10 lab=gate}
 C {lab_pin.sym} 320 50 0 1 {name=l11 lab=vss}
@@ -51,3 +53,25 @@ C {lab_pin.sym} 320 270 0 1 {name=l21 lab=enb}
 C {lab_pin.sym} 280 300 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 320 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l24 lab=vss}
+T {b4 step, 8 fingers: the lower half of the bands has the lower tank resistance} 640 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 20 0 0 {name=MT4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -10 0 1 {name=l29 lab=d4}
+C {lab_pin.sym} 580 20 0 0 {name=l30 lab=gate}
+C {lab_pin.sym} 620 50 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 620 20 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MB4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -150 0 1 {name=l33 lab=src}
+C {lab_pin.sym} 580 -120 0 0 {name=l34 lab=b4}
+C {lab_pin.sym} 620 -90 0 1 {name=l35 lab=d4}
+C {lab_pin.sym} 620 -120 0 1 {name=l36 lab=vss}
+T {b3 step, 8 fingers through the b4 switch: only codes 24 to 31 take it} 640 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l37 lab=d3}
+C {lab_pin.sym} 580 300 0 0 {name=l38 lab=gate}
+C {lab_pin.sym} 620 330 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MB3 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 150 0 1 {name=l41 lab=d4}
+C {lab_pin.sym} 580 180 0 0 {name=l42 lab=b3}
+C {lab_pin.sym} 620 210 0 1 {name=l43 lab=d3}
+C {lab_pin.sym} 620 180 0 1 {name=l44 lab=vss}
