@@ -37,13 +37,6 @@ C {lab_pin.sym} -100 -30 0 0 {name=l2 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} -20 -60 0 0 {name=CF2 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -90 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} -20 -30 0 0 {name=l4 lab=outp}
-T {wire load estimate} -160 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -100 80 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 50 0 0 {name=l5 lab=outp}
-C {lab_pin.sym} -100 110 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -20 80 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -20 50 0 0 {name=l7 lab=outn}
-C {lab_pin.sym} -20 110 0 0 {name=l8 lab=vss}
 EOF
 
 # bits, 2^k units each

@@ -21,7 +21,3 @@ C {lab_pin.sym} 220 -90 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 180 -60 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 220 -30 0 1 {name=l7 lab=src}
 C {lab_pin.sym} 220 -60 0 1 {name=l8 lab=vss}
-T {wire load estimate} -20 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 70 0 0 {name=l9 lab=src}
-C {lab_pin.sym} 0 130 0 0 {name=l10 lab=vss}
