@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # bandtable.py   band table figures from the bands bench
 # ----------------------------------------------------------------------------
-"""Coverage, span and tuning gain of a VCO band table.
+"""Coverage, span, tuning gain, search rule and amplitude of a VCO band table.
 
 A table row is 'band CODE VTUNE FREQ_MHZ AMP_V'. Every code from 0 to 31 must
 appear once at each tuning level, and anything else fails.
@@ -13,13 +13,15 @@ import sys
 CODES = range(32)
 LEVELS = (0.3, 0.55, 0.6, 0.65, 0.9)
 TARGET_MHZ = 2000.0
+N_RANGE = range(1900, 2101)
+REF_MHZ = 1.0
 
 
 class TableError(ValueError):
     pass
 
 
-def parse(text):
+def parse(text, amplitudes=None):
     table = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -31,7 +33,7 @@ def parse(text):
             code = int(fields[1])
             level = float(fields[2])
             freq = float(fields[3])
-            float(fields[4])
+            amp = float(fields[4])
         except ValueError:
             raise TableError(f"line {number}: unreadable value: {line!r}") from None
         level = min(LEVELS, key=lambda known: abs(known - level))
@@ -39,9 +41,13 @@ def parse(text):
             raise TableError(f"line {number}: code or level out of the table: {line!r}")
         if not math.isfinite(freq) or freq <= 0:
             raise TableError(f"line {number}: no frequency: {line!r}")
+        if not math.isfinite(amp) or amp <= 0:
+            raise TableError(f"line {number}: no amplitude: {line!r}")
         if (code, level) in table:
             raise TableError(f"line {number}: code {code} at {level} V twice")
         table[code, level] = freq
+        if amplitudes is not None:
+            amplitudes[code, level] = amp
     missing = [(code, level) for code in CODES for level in LEVELS if (code, level) not in table]
     if missing:
         raise TableError(f"{len(missing)} entries missing, first code {missing[0][0]} at {missing[0][1]} V")
@@ -86,18 +92,65 @@ def kvco(table):
     return min(gains), max(gains)
 
 
-def figures(table):
+# ----------------------------------------------------------------------------
+# Search rule on the table
+# ----------------------------------------------------------------------------
+
+def threshold(n):
+    """The logic keeps a bit while 4 x count exceeds this."""
+    return n - n // 128 - n // 512
+
+
+def search_codes(table, n, ref_mhz=REF_MHZ):
+    """Every code the search can end on when each count may be one high."""
+    codes = {16}
+    for position in range(4, -1, -1):
+        following = set()
+        for trial in codes:
+            count = math.floor(table[trial, 0.6] * 2 / ref_mhz / 8)
+            for taken in (count, count + 1):
+                code = trial if 4 * taken > threshold(n) else trial & ~(1 << position)
+                if position:
+                    code |= 1 << (position - 1)
+                following.add(code)
+        codes = following
+    return codes
+
+
+def rule(table, n_range=N_RANGE):
+    """Values of N that land outside their band, and the least margin in MHz."""
+    misses = 0
+    margin = math.inf
+    for n in n_range:
+        missed = False
+        for code in search_codes(table, n):
+            low = min(table[code, 0.3], table[code, 0.9])
+            high = max(table[code, 0.3], table[code, 0.9])
+            missed |= not low <= n <= high
+            margin = min(margin, n - low, high - n)
+        misses += missed
+    return misses, margin
+
+
+def figures(table, amplitudes=None):
     low, high = coverage(table)
     gain_min, gain_max = kvco(table)
-    return {"cover_low": low, "cover_high": high, "span_steps": span_steps(table),
-            "kvco_min": gain_min, "kvco_max": gain_max}
+    misses, margin = rule(table)
+    results = {"cover_low": low, "cover_high": high, "span_steps": span_steps(table),
+               "kvco_min": gain_min, "kvco_max": gain_max,
+               "rule_misses": misses, "rule_margin_mhz": margin}
+    if amplitudes is not None:
+        results["amp_min"] = min(amplitudes.values())
+        results["amp_max"] = max(amplitudes.values())
+    return results
 
 
 def main(path):
+    amplitudes = {}
     try:
         with open(path) as handle:
-            table = parse(handle.read())
-        results = figures(table)
+            table = parse(handle.read(), amplitudes)
+        results = figures(table, amplitudes)
     except (OSError, TableError) as error:
         print(f"bands: {error}", file=sys.stderr)
         return 1

@@ -1,35 +1,36 @@
-* wake: wake-up with the code retained, codes 0 and 31
+* wake: wake-up with the code retained, edge codes of each tail step
 
 .include $ROOT/spice/caytune_core.spice
 .include $ROOT/spice/caytune_inductor.spice
-.include $ROOT/spice/caytune_prescaler.spice
-.include $ROOT/spice/caytune_vco.spice
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/bankdrive.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param ten=20n noise_step=100p
-.include $ROOT/benches/lib/vco_chain.spice
+.param ten=5n noise_step=100p
+.include $ROOT/benches/lib/wake_chain.spice
 
 .save v(en_in) v(outp) v(outn)
 
 .control
 set num_threads=1
+option reltol=1e-3
 let high = @vdd[dc]
 
-* code 0
-tran 5p 220n 0 5p
-let tank = v(outp) - v(outn)
-wrdata wake_0.txt v(en_in) tank
-destroy all
-
-* code 31
-alter vc0 dc = high
-alter vc1 dc = high
-alter vc2 dc = high
-alter vc3 dc = high
-alter vc4 dc = high
-tran 5p 220n 0 5p
-let tank = v(outp) - v(outn)
-wrdata wake_31.txt v(en_in) tank
+* both sides of every tail step
+compose codes values 0 7 8 15 16 23 24 31
+let index = 0
+while index < 8
+  let code = codes[index]
+  alter vc0 dc = high*(code - 2*floor(code/2))
+  alter vc1 dc = high*(floor(code/2) - 2*floor(code/4))
+  alter vc2 dc = high*(floor(code/4) - 2*floor(code/8))
+  alter vc3 dc = high*(floor(code/8) - 2*floor(code/16))
+  alter vc4 dc = high*floor(code/16)
+  tran 10p 155n 0 10p
+  let tank = v(outp) - v(outn)
+  set file = wake_{$&code}.txt
+  wrdata $file v(en_in) tank
+  destroy all
+  let index = index + 1
+end
 .endc
 .end

@@ -13,13 +13,14 @@ import bandtable  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def linear_text(top=2260.0, step=16.0, gain=80.0, gains=None):
+def linear_text(top=2260.0, step=16.0, gain=80.0, gains=None, amps=None):
     rows = []
     for code in range(32):
         slope = (gains or {}).get(code, gain)
+        amp = (amps or {}).get(code, 0.9)
         for level in bandtable.LEVELS:
             freq = top - step * code - slope * (level - 0.6)
-            rows.append(f"band {code} {level} {freq:.4f} 0.9")
+            rows.append(f"band {code} {level} {freq:.4f} {amp}")
     return "\n".join(rows) + "\n"
 
 
@@ -83,7 +84,50 @@ def test_target_outside_every_band():
         figures_of(linear_text(top=2264.0, gain=10.0))
 
 
+# search rule: N = 2006 has threshold 1988, and code 17 decides bit 0
+
+def test_rule_known_pick():
+    table = bandtable.parse(linear_text())
+    assert bandtable.search_codes(table, 2000) == {17}
+    assert bandtable.rule(table, [2000]) == (0, pytest.approx(12))
+
+
+@pytest.mark.parametrize("freq, codes", [(1992.5, {17}), (1987.5, {16}), (1988.0, {16, 17})])
+def test_rule_at_the_threshold(freq, codes):
+    # 4 x 498 = 1992 is above, 4 x 496 = 1984 below, and 4 x 497 = 1988
+    # is kept only when the count is one high
+    table = bandtable.parse(linear_text())
+    table[17, 0.6] = freq
+    assert bandtable.search_codes(table, 2006) == codes
+
+
+def test_rule_counts_a_miss():
+    # code 17 tunes 1985 to 1991 MHz, so 2000 lies 9 MHz above its band
+    table = bandtable.parse(linear_text(gain=10.0))
+    assert bandtable.rule(table, [2000]) == (1, pytest.approx(-9))
+
+
+def test_rule_over_the_range():
+    misses, margin = bandtable.rule(bandtable.parse(linear_text(gain=10.0)))
+    assert misses > 150
+    assert margin < 0
+
+
+@pytest.mark.parametrize("low_code, high_code", [(3, 28), (28, 3)])
+def test_amplitude_extremes_either_order(low_code, high_code):
+    amplitudes = {}
+    table = bandtable.parse(linear_text(amps={low_code: 0.45, high_code: 1.02}), amplitudes)
+    result = bandtable.figures(table, amplitudes)
+    assert result["amp_min"] == pytest.approx(0.45)
+    assert result["amp_max"] == pytest.approx(1.02)
+
+
 # missing or garbled input
+
+def test_missing_amplitude():
+    text = linear_text().replace("band 7 0.9 2124.0000 0.9", "band 7 0.9 2124.0000 0")
+    with pytest.raises(bandtable.TableError):
+        bandtable.parse(text)
 
 def test_missing_row():
     text = linear_text().splitlines()
@@ -117,3 +161,5 @@ def test_main_prints_figures(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert "kvco_min = 80" in lines
     assert "span_steps = 3" in lines
+    assert "rule_misses = 0" in lines
+    assert "amp_max = 0.9" in lines

@@ -53,7 +53,18 @@ C {lab_pin.sym} 320 270 0 1 {name=l21 lab=enb}
 C {lab_pin.sym} 280 300 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 320 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l24 lab=vss}
-T {b4 step, 8 fingers: the lower half of the bands has the lower tank resistance} 640 -40 0 0 0.25 0.25 {}
+T {b3 step, 3 fingers: codes 8 to 15 and 24 to 31} 640 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MT3 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=l45 lab=d3}
+C {lab_pin.sym} 580 -200 0 0 {name=l46 lab=gate}
+C {lab_pin.sym} 620 -170 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 620 -200 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MB3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l49 lab=src}
+C {lab_pin.sym} 880 -200 0 0 {name=l50 lab=b3}
+C {lab_pin.sym} 920 -170 0 1 {name=l51 lab=d3}
+C {lab_pin.sym} 920 -200 0 1 {name=l52 lab=vss}
+T {b4 step, 8 fingers: codes 16 to 31} 640 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 20 0 0 {name=MT4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -10 0 1 {name=l29 lab=d4}
 C {lab_pin.sym} 580 20 0 0 {name=l30 lab=gate}
@@ -64,14 +75,15 @@ C {lab_pin.sym} 620 -150 0 1 {name=l33 lab=src}
 C {lab_pin.sym} 580 -120 0 0 {name=l34 lab=b4}
 C {lab_pin.sym} 620 -90 0 1 {name=l35 lab=d4}
 C {lab_pin.sym} 620 -120 0 1 {name=l36 lab=vss}
-T {b3 step, 8 fingers through the b4 switch: only codes 24 to 31 take it} 640 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l37 lab=d3}
+T {b3 and b4 step, 2 fingers through the b4 switch: codes 24 to 31,
+where the bank loss is highest} 640 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT34 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l37 lab=d34}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=gate}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MB3 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MB34 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 150 0 1 {name=l41 lab=d4}
 C {lab_pin.sym} 580 180 0 0 {name=l42 lab=b3}
-C {lab_pin.sym} 620 210 0 1 {name=l43 lab=d3}
+C {lab_pin.sym} 620 210 0 1 {name=l43 lab=d34}
 C {lab_pin.sym} 620 180 0 1 {name=l44 lab=vss}
