@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------
+# corners.py   bands, wake and first over the corner grid
+# ----------------------------------------------------------------------------
+"""Runs the grid of make corners and writes doc/corners.rst.
+
+Every bench runs through `signoff sim` on the grid configuration, one run a
+core. A run that fails or prints no figure is recorded as failed, and a
+figure outside a limit of the sign-off rows is recorded as a miss.
+"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/corners/caytune_corners.toml"
+LIMITS = ("signoff/caytune.limits.toml", "signoff/caytune.toml")
+OUTPUT = "doc/corners.rst"
+
+BENCHES = ("bands", "wake", "first")
+
+FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.eE+-]+?)(?:\.\.(-?[0-9.eE+-]+))?$")
+
+
+class RunError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading a run
+# ----------------------------------------------------------------------------
+
+def parse_summary(text, bench, point):
+    """Least and greatest of each figure from a `signoff sim` summary line."""
+    prefix = f"{bench} {point}"
+    lines = [line for line in text.splitlines()
+             if line.startswith(prefix + ":") or line.startswith(prefix + " ")]
+    lines = [line for line in lines if ":" in line]
+    if not lines:
+        raise RunError(f"no summary line for {bench} at {point}")
+    figures = {}
+    for line in lines:
+        body = line.split(":", 1)[1].strip()
+        if not body:
+            raise RunError(f"empty summary line: {line!r}")
+        for item in body.split(", "):
+            match = FIGURE.match(item.strip())
+            if not match:
+                raise RunError(f"unreadable figure {item!r} in {line!r}")
+            name, low, high = match.group(1), float(match.group(2)), match.group(3)
+            high = float(high) if high is not None else low
+            old = figures.get(name, (low, high))
+            figures[name] = (min(old[0], low), max(old[1], high))
+    return figures
+
+
+def points(config=CONFIG, limits_path=LIMITS[0]):
+    """(name, process, vdd, temperature, passives): typical, then the grid."""
+    found = []
+    for path in (limits_path, config):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            for corner in tomllib.load(handle).get("corner", []):
+                if path == config or corner["name"] == "tt":
+                    found.append((corner["name"], corner["process"], corner["vdd"],
+                                  corner["temp"], corner.get("cap", "typical")))
+    if not found or found[0][0] != "tt":
+        raise RunError("no typical corner")
+    return found
+
+
+def limits(paths=LIMITS):
+    """(min, max) of every figure that a row holds, from the sign-off files."""
+    found = {}
+    for path in paths:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            config = tomllib.load(handle)
+        for row in config.get("spec", []):
+            if row.get("stretch"):
+                continue
+            found[row["figure"]] = (row.get("min"), row.get("max"))
+    return found
+
+
+def misses(bench, figures, bounds):
+    """Figures outside their row's limits, as text."""
+    found = []
+    for name, (low, high) in sorted(figures.items()):
+        least, most = bounds.get(f"{bench}.{name}", (None, None))
+        if least is not None and low < least:
+            found.append(f"{name} {low:.4g} below {least:g}")
+        if most is not None and high > most:
+            found.append(f"{name} {high:.4g} above {most:g}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+
+def run(bench, point, temperature):
+    out = f"build/corners/{bench}_{point}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", point, "--schematic",
+               "-j", "1", "--out", out]
+    if bench == "wake":
+        command += ["--at", f"temp={temperature}"]
+    if bench == "startup":
+        command += ["--samples", "10"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    with open(os.path.join(ROOT, out + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise RunError(f"signoff sim exit {result.returncode}: {tail[0]}")
+    return parse_summary(result.stdout, bench, point)
+
+
+def record(jobs):
+    bounds = limits()
+    grid = points()
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for bench in BENCHES:
+            for point in grid:
+                futures[pool.submit(run, bench, point[0], point[3])] = (bench, point)
+        futures[pool.submit(run, "startup", "tt", 27)] = ("startup", grid[0])
+        for future in concurrent.futures.as_completed(futures):
+            bench, point = futures[future]
+            try:
+                figures = future.result()
+                missed = misses(bench, figures, bounds)
+                status = "; ".join(missed) if missed else "met"
+            except (RunError, OSError) as error:
+                figures, status = {}, f"failed: {error}"
+            rows.append((bench, point, figures, status))
+            print(f"{bench} {point[0]}: {status}", flush=True)
+    order = {name: index for index, name in enumerate(BENCHES + ("startup",))}
+    rows.sort(key=lambda row: (order[row[0]], grid.index(row[1])))
+    return rows
+
+
+def write(rows, path):
+    lines = [
+        ".. Generated by scripts/corners.py (make corners). Do not edit.",
+        "",
+        "Corner grid",
+        "===========",
+        "",
+        "The table below holds every figure of the bands, wake and first benches",
+        "over the corner grid, and the start-up mismatch run at typical. Each run is",
+        "`signoff sim` of that bench at that point on the schematic, and a figure",
+        "given as a range is the least and greatest over the codes or samples of the",
+        "run. The status names every figure outside its sign-off limit.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Bench",
+        "     - Point (process, supply, temperature, passives)",
+        "     - Figures",
+        "     - Status",
+    ]
+    for bench, (name, process, vdd, temperature, passives), figures, status in rows:
+        text = ", ".join(f"{key} {low:.4g}" if low == high else f"{key} {low:.4g} to {high:.4g}"
+                         for key, (low, high) in sorted(figures.items())) or "none"
+        lines += [f"   * - {bench}",
+                  f"     - {name} ({process}, {vdd} V, {temperature} C, {passives})",
+                  f"     - {text}",
+                  f"     - {status}"]
+    with open(os.path.join(ROOT, path), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(argv):
+    jobs = int(argv[1]) if len(argv) > 1 else 4
+    rows = record(jobs)
+    write(rows, OUTPUT)
+    failed = sum(1 for row in rows if row[3] != "met")
+    print(f"corners: {len(rows)} runs, {failed} not met, written to {OUTPUT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------------
+# test_corners.py   known answers for the corner grid's reader
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import corners  # noqa: E402
+
+WAKE = """\
+wake ss_1v08_85 temp=85: amp_v=0.4951..0.8273, amp_settle_ns=15.14..61.2, freq_settle_ns=13.36
+row wake_amplitude, met on the schematic: 0.8273 V (at least 0.4, at most 1.1)
+"""
+
+
+def test_summary_ranges():
+    figures = corners.parse_summary(WAKE, "wake", "ss_1v08_85")
+    assert figures["amp_v"] == (pytest.approx(0.4951), pytest.approx(0.8273))
+    assert figures["amp_settle_ns"] == (pytest.approx(15.14), pytest.approx(61.2))
+    assert figures["freq_settle_ns"] == (pytest.approx(13.36), pytest.approx(13.36))
+
+
+def test_summary_negative_and_exponent():
+    text = "bands tt: rule_margin_mhz=-2.5, cover_high=2.281e3\n"
+    figures = corners.parse_summary(text, "bands", "tt")
+    assert figures["rule_margin_mhz"] == (-2.5, -2.5)
+    assert figures["cover_high"] == (2281.0, 2281.0)
+
+
+def test_summary_two_lines_widen():
+    text = "wake tt temp=-40: amp_v=0.9\nwake tt temp=85: amp_v=0.5\n"
+    assert corners.parse_summary(text, "wake", "tt")["amp_v"] == (0.5, 0.9)
+
+
+def test_summary_of_another_point_is_not_read():
+    with pytest.raises(corners.RunError):
+        corners.parse_summary(WAKE, "wake", "ss_1v08_m40")
+
+
+@pytest.mark.parametrize("text", ["", "wake ss_1v08_85: amp_v=nan?\n", "wake ss_1v08_85:\n",
+                                  "wake ss_1v08_85: amp_v 0.5\n"])
+def test_summary_garbled_fails(text):
+    with pytest.raises(corners.RunError):
+        corners.parse_summary(text, "wake", "ss_1v08_85")
+
+
+BOUNDS = {"wake.amp_v": (0.4, 1.1), "wake.amp_settle_ns": (None, 100)}
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (0.39, 0.9, ["amp_v 0.39 below 0.4"]),
+    (0.5, 1.2, ["amp_v 1.2 above 1.1"]),
+    (0.5, 0.9, []),
+])
+def test_misses(low, high, expected):
+    assert corners.misses("wake", {"amp_v": (low, high)}, BOUNDS) == expected
+
+
+def test_misses_other_bench_not_judged():
+    assert corners.misses("first", {"amp_v": (0.1, 0.1)}, BOUNDS) == []
+
+
+def test_limits_read_from_the_signoff_rows():
+    bounds = corners.limits()
+    assert bounds["wake.amp_v"] == (0.4, 1.1)
+    assert bounds["bands.cover_high"] == (2150, None)
+    assert "noise.pn_1mhz" not in bounds
+
+
+def test_grid_starts_at_typical():
+    grid = corners.points()
+    assert grid[0][:4] == ("tt", "tt", 1.2, 27)
+    assert len(grid) == 11
+    assert ("ss_1v08_85", "ss", 1.08, 85, "wcs") in grid
