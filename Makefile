@@ -13,6 +13,7 @@ CELLS       := $(wildcard xschem/caytune_*.sch)
 NETLISTS    := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(CELLS))
 COSIM       := $(BUILD)/cosim/caytune_cal_cosim.so
 LOGIC       := $(BUILD)/logic/caytune_cal.spice
+CORNER_JOBS ?= 4
 
 .PHONY: all build netlist cosim logic unit typ test corners core model cal-sweep clean
 
@@ -51,6 +52,10 @@ typ: build
 	signoff sim $(CONFIG) first --corner tt
 	signoff sim $(CONFIG) search --corner tt
 
+# bands, wake and first over the grid, start-up mismatch; writes doc/corners.rst
+corners: build
+	$(PYTHON) scripts/corners.py $(CORNER_JOBS)
+
 test: unit
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -62,7 +67,7 @@ test: unit
 # Not built yet
 # ----------------------------------------------------------------------------
 
-corners core model cal-sweep:
+core model cal-sweep:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
