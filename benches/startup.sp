@@ -19,7 +19,7 @@ alter vc1 dc = high
 alter vc2 dc = high
 alter vc3 dc = high
 alter vc4 dc = high
-tran 10p 155n 0 10p
+tran 10p 115n 0 10p
 let tank = v(outp) - v(outn)
 wrdata startup.txt v(en_in) tank
 .endc

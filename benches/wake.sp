@@ -25,7 +25,7 @@ while index < 8
   alter vc2 dc = high*(floor(code/4) - 2*floor(code/8))
   alter vc3 dc = high*(floor(code/8) - 2*floor(code/16))
   alter vc4 dc = high*floor(code/16)
-  tran 10p 155n 0 10p
+  tran 10p 115n 0 10p
   let tank = v(outp) - v(outn)
   set file = wake_{$&code}.txt
   wrdata $file v(en_in) tank

@@ -1,18 +1,17 @@
 * ----------------------------------------------------------------------------
-* wake_chain.spice   core, inductor, buffer and first divider stage
+* wake_chain.spice   core, inductor and buffer with the prescaler's load
 * ----------------------------------------------------------------------------
-* Stages two and three of the prescaler are left out. The first stage is the
-* buffer's whole load, and the rest runs at a half and a quarter of the rate
-* without loading the tank.
+* The prescaler is replaced by the clock load of its first stage: four gates,
+* 4.7 um wide in all, about 10 fF with their overlap. The divider itself does
+* not load the tank, and it doubles the run time.
 
 .include $ROOT/benches/lib/vco_drive.spice
 
-* VCO down to its first divider stage
+* VCO down to the buffer
 xcore   outp outn iref en vtune b0 b1 b2 b3 b4 vdd 0                   caytune_core
 xind    outp outn vdd                                                  caytune_inductor
 xbuf    outp outn en clk vdd 0                                         caytune_buffer
-xstage1 clk en div2 vdd 0                                              caytune_tspc
 
-* next stage's clock input and wire, estimated
-cdiv2   div2    0       3f
-cclk    clk     0       2f
+* first prescaler stage and wire, estimated
+cstage  clk     0       10f
+cwire   clk     0       2f
