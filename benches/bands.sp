@@ -34,11 +34,12 @@ xbuf    outp outn en clk vdd 0                             caytune_buffer
 cclk    clk   0  10f
 
 * kick from the operating point, sized to start near the final amplitude,
-* because the top codes grow slowly and a 13 ns run would read them early
+* because the top codes grow slowly and a 10 ns run would read them early
 ikick   outp  0  pwl(0 0 0.1n 4m 0.3n 0)
 
 .control
 set num_threads=1
+option reltol=1e-3
 compose levels values 0.3 0.55 0.6 0.65 0.9
 let code = 0
 while code < 32
@@ -52,11 +53,11 @@ while code < 32
   while level < 5
     let tune = levels[level]
     alter vtune dc = tune
-    tran 8p 13n 0 8p
+    tran 5p 10n 0 5p
     let vd = v(outp) - v(outn)
-    meas tran tfirst when vd=0 rise=2 from=6n
-    meas tran tlast when vd=0 rise=9 from=6n
-    meas tran peak max vd from=6n to=13n
+    meas tran tfirst when vd=0 rise=2 from=4n
+    meas tran tlast when vd=0 rise=9 from=4n
+    meas tran peak max vd from=4n to=10n
     let freq = 7/(tlast - tfirst)/1e6
     echo "band $&code $&tune $&freq $&peak" >> bands.txt
     destroy all
