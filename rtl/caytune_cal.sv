@@ -18,25 +18,27 @@ module caytune_cal (
     // State encoding
     // ------------------------------------------------------------------------
 
-    // One-hot, so an asynchronous abort can never pass through a decode of
-    // another state on its way back to IDLE.
-    localparam int IDLE   = 0;
-    localparam int WAKE   = 1;
-    localparam int START  = 2;
-    localparam int LOAD   = 3;
-    localparam int WAIT   = 4;
-    localparam int COUNT  = 5;
-    localparam int DECIDE = 6;
-    localparam int CHECK  = 7;
-    localparam int WRITE  = 8;
-    localparam int SEAL   = 9;
-    localparam int READY  = 10;
-    localparam int STATES = 11;
+    // Every state that writes a retained register has a code of weight two,
+    // and the others have weight one or zero. An asynchronous abort only
+    // clears bits, so on its way back to IDLE the state can never pass
+    // through the code of another state that writes a retained register.
+    localparam logic [3:0] IDLE   = 4'b0000;
+    localparam logic [3:0] LOAD   = 4'b0001;
+    localparam logic [3:0] WAIT   = 4'b0010;
+    localparam logic [3:0] COUNT  = 4'b0100;
+    localparam logic [3:0] READY  = 4'b1000;
+    localparam logic [3:0] WAKE   = 4'b0011;
+    localparam logic [3:0] START  = 4'b0101;
+    localparam logic [3:0] DECIDE = 4'b0110;
+    localparam logic [3:0] CHECK  = 4'b1001;
+    localparam logic [3:0] WRITE  = 4'b1010;
+    localparam logic [3:0] SEAL   = 4'b1100;
 
     localparam logic [4:0] MSB = 5'b10000;
 
-    logic [STATES-1:0] state;
-    logic              run_n;
+    // kept as written, so synthesis must not re-encode it
+    (* fsm_encoding = "none" *) logic [3:0] state;
+    logic       run_n;
 
     // retained across power-down, cleared by rst_n only
     logic [4:0]  trial;
@@ -46,13 +48,8 @@ module caytune_cal (
     logic        pending;
 
     // search, cleared by run_n
-    logic [4:0]  probe;
     logic [1:0]  edges;
-    logic        half;
-    logic [9:0]  count;
-    logic [9:0]  limit;
-    logic [11:0] n_capture;
-    logic        settle;
+    logic [10:0] count;
     logic        searching;
     logic        need;
     logic        n_moved;
@@ -85,41 +82,50 @@ module caytune_cal (
 
     logic [1:0] ref_sync;
     logic       ref_last;
-    logic [2:0] ref_valid;
     logic       ref_edge;
 
     always_ff @(posedge div8 or negedge run_n) begin
         if (!run_n) begin
-            ref_sync  <= 2'b00;
-            ref_last  <= 1'b0;
-            ref_valid <= 3'b000;
+            ref_sync <= 2'b00;
+            ref_last <= 1'b0;
         end else begin
-            ref_sync  <= {ref_sync[0], \ref };
-            ref_last  <= ref_sync[1];
-            ref_valid <= {ref_valid[1:0], 1'b1};
+            ref_sync <= {ref_sync[0], \ref };
+            ref_last <= ref_sync[1];
         end
     end
 
-    // ref_valid[2] holds off detection until ref_last carries the first
-    // synchronised sample, so ref already high at the wake is not an edge.
-    assign ref_edge = ref_valid[2] & ref_sync[1] & ~ref_last;
+    // ref_edge is used in WAIT and COUNT only. The sequencer reaches WAIT no
+    // sooner than the fourth div8 edge after a wake, when ref_last already
+    // holds the first synchronised sample, so ref already high at the wake
+    // is not an edge.
+    assign ref_edge = ref_sync[1] & ~ref_last;
 
     // ------------------------------------------------------------------------
     // Decision arithmetic
     // ------------------------------------------------------------------------
 
+    logic        n_differs;
     logic        search_needed;
+    logic [9:0]  limit;
+    logic [4:0]  probe;
     logic        above;
-    logic [9:0]  limit_next;
     logic [4:0]  trial_next;
 
-    assign search_needed = ~calibrated | pending | recal | (n != n_kept);
+    assign n_differs     = n != n_kept;
+    assign search_needed = ~calibrated | pending | recal | n_differs;
 
     // The offset N/128 + N/512 (about N/100) places the chosen band so that
     // a count one off still leaves the target inside 0.3 to 0.9 V.
     // 4 x count > T is the same test as count > floor(T / 4).
-    assign limit_next = 10'((n_capture - (n_capture >> 7) - (n_capture >> 9)) >> 2);
-    assign above      = count > limit;
+    assign limit = 10'((n_kept - (n_kept >> 7) - (n_kept >> 9)) >> 2);
+
+    // The counter starts each window at 1023 - limit, so its bit 10 sets
+    // when the count passes the limit. It stops there, which keeps the
+    // decision of a counter that would saturate.
+    assign above = count[10];
+
+    // the trial bit under test is the lowest set bit of trial
+    assign probe      = trial & (~trial + 5'd1);
     assign trial_next = (above ? trial : (trial & ~probe)) | (probe >> 1);
 
     // ------------------------------------------------------------------------
@@ -128,100 +134,85 @@ module caytune_cal (
 
     always_ff @(posedge div8 or negedge run_n) begin
         if (!run_n) begin
-            state     <= STATES'(1) << IDLE;
-            probe     <= MSB;
+            state     <= IDLE;
             edges     <= 2'd0;
-            half      <= 1'b0;
-            count     <= 10'd0;
-            limit     <= 10'd0;
-            n_capture <= 12'd0;
-            settle    <= 1'b0;
+            count     <= 11'd0;
             searching <= 1'b0;
             need      <= 1'b0;
             n_moved   <= 1'b0;
             done      <= 1'b0;
         end else begin
-            state   <= '0;
-            n_moved <= n != n_capture;
-
-            // The state is one-hot, so the branches below never overlap and
-            // need no priority between them.
+            n_moved <= n_differs;
 
             // recal and n are asynchronous. One flop samples the decision
             // and every flop that acts on it reads that flop a cycle later.
-            if (state[IDLE]) begin
-                need        <= search_needed;
-                state[WAKE] <= 1'b1;
-            end
-
-            if (state[WAKE]) begin
-                if (need) begin
-                    state[START] <= 1'b1;
-                end else begin
-                    state[READY] <= 1'b1;
-                    done         <= 1'b1;
+            case (state)
+                IDLE: begin
+                    need  <= search_needed;
+                    state <= WAKE;
                 end
-            end
 
-            if (state[START]) begin
-                n_capture   <= n;
-                settle      <= ~hold;
-                probe       <= MSB;
-                state[LOAD] <= 1'b1;
-            end
-
-            // A tuning line that was released needs two more reference
-            // periods to return to 0.6 V before the first count.
-            if (state[LOAD]) begin
-                limit       <= limit_next;
-                edges       <= settle ? 2'd3 : 2'd1;
-                searching   <= 1'b1;
-                state[WAIT] <= 1'b1;
-            end
-
-            if (state[WAIT]) begin
-                if (ref_edge && edges == 2'd1) begin
-                    count        <= 10'd0;
-                    half         <= 1'b0;
-                    state[COUNT] <= 1'b1;
-                end else begin
-                    if (ref_edge) edges <= edges - 2'd1;
-                    state[WAIT] <= 1'b1;
+                WAKE: begin
+                    if (need) begin
+                        state <= START;
+                    end else begin
+                        state <= READY;
+                        done  <= 1'b1;
+                    end
                 end
-            end
 
-            if (state[COUNT]) begin
-                if (~&count) count <= count + 10'd1;
-                if (ref_edge) half <= 1'b1;
-                if (ref_edge && half) state[DECIDE] <= 1'b1;
-                else                  state[COUNT]  <= 1'b1;
-            end
+                // A tuning line that was released needs two more reference
+                // periods to return to 0.6 V before the first count.
+                START: begin
+                    edges <= hold ? 2'd1 : 2'd3;
+                    state <= LOAD;
+                end
 
-            if (state[DECIDE]) begin
-                probe <= probe >> 1;
-                edges <= 2'd1;
-                if (probe[0]) state[CHECK] <= 1'b1;
-                else          state[WAIT]  <= 1'b1;
-            end
+                LOAD: begin
+                    searching <= 1'b1;
+                    state     <= WAIT;
+                end
 
-            // A result found for an old n is dropped and the search
-            // restarts from the MSB with the new value.
-            if (state[CHECK]) begin
-                if (n_moved) state[START] <= 1'b1;
-                else         state[WRITE] <= 1'b1;
-            end
+                WAIT: begin
+                    if (ref_edge && edges == 2'd1) begin
+                        count <= {1'b0, ~limit};
+                        edges <= 2'd2;
+                        state <= COUNT;
+                    end else if (ref_edge) begin
+                        edges <= edges - 2'd1;
+                    end
+                end
 
-            if (state[WRITE]) begin
-                searching   <= 1'b0;
-                state[SEAL] <= 1'b1;
-            end
+                COUNT: begin
+                    if (!count[10]) count <= count + 11'd1;
+                    if (ref_edge && edges == 2'd1) begin
+                        state <= DECIDE;
+                    end else if (ref_edge) begin
+                        edges <= edges - 2'd1;
+                    end
+                end
 
-            if (state[SEAL]) begin
-                done         <= 1'b1;
-                state[READY] <= 1'b1;
-            end
+                DECIDE: begin
+                    edges <= 2'd1;
+                    state <= probe[0] ? CHECK : WAIT;
+                end
 
-            if (state[READY]) state[READY] <= 1'b1;
+                // A result found for an old n is dropped and the search
+                // restarts from the MSB with the new value.
+                CHECK: state <= n_moved ? START : WRITE;
+
+                WRITE: begin
+                    searching <= 1'b0;
+                    state     <= SEAL;
+                end
+
+                SEAL: begin
+                    done  <= 1'b1;
+                    state <= READY;
+                end
+
+                default: state <= state;
+            endcase
         end
     end
 
@@ -229,9 +220,10 @@ module caytune_cal (
     // Retained registers
     // ------------------------------------------------------------------------
 
-    // calibrated falls one cycle before code_kept and n_kept are written and
-    // rises one cycle after, so an abort on the write edge leaves it low and
-    // the next wake searches again.
+    // calibrated falls one cycle before code_kept is written and rises one
+    // cycle after, so an abort on the write edge leaves it low and the next
+    // wake searches again. n_kept takes the new n when a search starts, and
+    // pending keeps the next wake searching until that search is sealed.
     always_ff @(posedge div8 or negedge rst_n) begin
         if (!rst_n) begin
             trial      <= MSB;
@@ -241,28 +233,30 @@ module caytune_cal (
             calibrated <= 1'b0;
             pending    <= 1'b0;
         end else begin
-            if (state[WAKE] && !need) hold <= 1'b0;
+            case (state)
+                WAKE: if (!need) hold <= 1'b0;
 
-            if (state[START]) begin
-                trial   <= MSB;
-                hold    <= 1'b1;
-                pending <= 1'b1;
-            end
+                START: begin
+                    trial   <= MSB;
+                    n_kept  <= n;
+                    hold    <= 1'b1;
+                    pending <= 1'b1;
+                end
 
-            if (state[DECIDE]) trial <= trial_next;
+                DECIDE: trial <= trial_next;
 
-            if (state[CHECK] && !n_moved) calibrated <= 1'b0;
+                CHECK: if (!n_moved) calibrated <= 1'b0;
 
-            if (state[WRITE]) begin
-                code_kept <= trial;
-                n_kept    <= n_capture;
-            end
+                WRITE: code_kept <= trial;
 
-            if (state[SEAL]) begin
-                calibrated <= 1'b1;
-                pending    <= 1'b0;
-                hold       <= 1'b0;
-            end
+                SEAL: begin
+                    calibrated <= 1'b1;
+                    pending    <= 1'b0;
+                    hold       <= 1'b0;
+                end
+
+                default: ;
+            endcase
         end
     end
 

@@ -23,6 +23,17 @@ done
 # ABC hangs when its temporary folder is not writable
 export TMPDIR=/tmp
 
+# The logic stays powered through power-down, so the mapping keeps to
+# single-drive cells and leaves out the multiplexer, and, or, xor, a21o,
+# a22oi and inverted-input cells. Averaged over their input states these leak
+# 4.6 to 10 nA each at ff, 1.32 V and 85 C, against 1.8 to 4 nA for the nand,
+# nor, a21oi and o21ai cells that replace them. xnor2 stays, because the
+# counter and the limit map worse without it.
+leaky_cells="sg13g2_mux2_1 sg13g2_mux4_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_and3_1
+    sg13g2_and4_1 sg13g2_a21o_1 sg13g2_nor2b_1 sg13g2_nand2b_1 sg13g2_or2_1 sg13g2_or3_1
+    sg13g2_a22oi_1 sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16"
+dont_use=$(printf -- ' -dont_use %s' $leaky_cells)
+
 # ----------------------------------------------------------------------------
 # Synthesis
 # ----------------------------------------------------------------------------
@@ -33,7 +44,7 @@ read_slang $root/rtl/caytune_cal.sv --top caytune_cal
 hierarchy -check -top caytune_cal
 synth -top caytune_cal -flatten
 dfflibmap -liberty $typical
-abc -liberty $typical -D $(awk "BEGIN { print $period * 1000 }")
+abc -liberty $typical -D $(awk "BEGIN { print $period * 1000 }")$dont_use
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X

@@ -87,21 +87,24 @@ module caytune_cal_tb;
     // Probes
     // ------------------------------------------------------------------------
 
-    // The gate-level netlist keeps the flop names but neither the parameters
-    // nor ref_edge, so GATE runs use state indices and rebuild the edge.
-`ifdef GATE
-    `define CAL_STATE(index, name) dut.state[index]
-    wire probe_edge   = dut.ref_valid[2] & dut.ref_sync[1] & ~dut.ref_last;
-`else
-    `define CAL_STATE(index, name) dut.state[dut.name]
-    wire probe_edge   = dut.ref_edge;
-`endif
+    // The gate-level netlist keeps the flop names but not the parameters, so
+    // the state codes are repeated here and checked against the RTL's.
+    localparam logic [3:0] STATE_WAIT   = 4'b0010;
+    localparam logic [3:0] STATE_COUNT  = 4'b0100;
+    localparam logic [3:0] STATE_START  = 4'b0101;
+    localparam logic [3:0] STATE_DECIDE = 4'b0110;
+    localparam logic [3:0] STATE_WRITE  = 4'b1010;
+    localparam logic [3:0] STATE_SEAL   = 4'b1100;
 
-    wire probe_start  = `CAL_STATE(2, START);
-    wire probe_count  = `CAL_STATE(5, COUNT);
-    wire probe_decide = `CAL_STATE(6, DECIDE);
-    wire probe_write  = `CAL_STATE(8, WRITE);
-    wire probe_seal   = `CAL_STATE(9, SEAL);
+    wire probe_start  = dut.state == STATE_START;
+    wire probe_wait   = dut.state == STATE_WAIT;
+    wire probe_count  = dut.state == STATE_COUNT;
+    wire probe_decide = dut.state == STATE_DECIDE;
+    wire probe_write  = dut.state == STATE_WRITE;
+    wire probe_seal   = dut.state == STATE_SEAL;
+
+    // an edge that the sequencer acts on
+    wire probe_edge = (probe_wait | probe_count) & dut.ref_sync[1] & ~dut.ref_last;
 
     real window_start [WINDOW_LOG];
     real window_end   [WINDOW_LOG];
@@ -124,21 +127,32 @@ module caytune_cal_tb;
     real quiet_until  = 0.0;
     int  early_edges  = 0;
 
+    // The bench counts the div8 cycles of each window itself, saturating
+    // at 1023 as a 10-bit counter would. The logic's counter starts each
+    // window at 1023 - limit, which gives the limit that it used.
+    int window_cycles = 0;
+
+    always @(posedge div8) begin
+        if (probe_count === 1'b1 && window_cycles < 1023) window_cycles++;
+    end
+
+    // the counter settles in the same region as the state, so read later
     always @(posedge probe_count) begin
+        window_cycles = 0;
+        #0.001;
         if (windows < WINDOW_LOG) begin
-            window_start[windows] = $realtime;
+            window_start[windows] = $realtime - 0.001;
             window_code[windows]  = int'(code);
+            window_limit[windows] = 1023 - int'(dut.count[9:0]);
         end
     end
 
-    // count and limit settle in the same region as the state, so read later
     always @(posedge probe_decide) begin
         decide_time = $realtime;
         #0.001;
         if (windows < WINDOW_LOG) begin
             window_end[windows]   = decide_time;
-            window_count[windows] = int'(dut.count);
-            window_limit[windows] = int'(dut.limit);
+            window_count[windows] = window_cycles;
         end
         windows++;
     end
@@ -387,6 +401,15 @@ module caytune_cal_tb;
         $display("%0d passed, %0d failed", passed, failed);
         $stop(0);
     end
+
+`ifndef GATE
+    initial begin : state_codes
+        if (dut.WAIT !== STATE_WAIT || dut.COUNT !== STATE_COUNT || dut.START !== STATE_START
+            || dut.DECIDE !== STATE_DECIDE || dut.WRITE !== STATE_WRITE
+            || dut.SEAL !== STATE_SEAL)
+            check("bench state codes match the RTL", 1'b0, "codes differ");
+    end
+`endif
 
     initial begin : tests
         bit          finished;
