@@ -15,7 +15,11 @@ COSIM       := $(BUILD)/cosim/caytune_cal_cosim.so
 LOGIC       := $(BUILD)/logic/caytune_cal.spice
 CORNER_JOBS ?= 4
 
-.PHONY: all build netlist cosim logic unit typ test corners core model cal-sweep clean
+LAYOUT      := $(BUILD)/layout/caytune_core.gds
+CORE_SCH    := $(BUILD)/lvs/caytune_core.spice
+CORE_CELLS  := $(patsubst %,$(BUILD)/xschem/caytune_%.spice,pair tail bank varactor)
+
+.PHONY: all build netlist cosim logic layout unit typ test corners core model cal-sweep clean
 
 all: build
 
@@ -23,7 +27,7 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: netlist cosim logic
+build: netlist cosim logic layout
 
 netlist: $(NETLISTS)
 
@@ -39,6 +43,15 @@ logic: $(LOGIC)
 
 $(LOGIC): rtl/caytune_cal.sv scripts/synth_cal.sh
 	./scripts/synth_cal.sh $(BUILD)/logic
+
+# the tank core's layout (Magic, kit generators) and its schematic for LVS
+layout: $(LAYOUT) $(CORE_SCH)
+
+$(LAYOUT): layout/caytune_core.tcl scripts/layout.sh scripts/layout_gds.py $(CORE_CELLS)
+	./scripts/layout.sh
+
+$(CORE_SCH): spice/caytune_core.spice scripts/core_schematic.sh $(CORE_CELLS)
+	./scripts/core_schematic.sh $@
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -56,6 +69,14 @@ typ: build
 corners: build
 	$(PYTHON) scripts/corners.py $(CORNER_JOBS)
 
+# The drawn core: layout, the project's rule script, DRC, LVS, extraction and
+# core_top, then the band table and start-up on the extraction at typical
+core: build
+	$(PYTHON) scripts/layout_rules.py $(LAYOUT) caytune_core
+	signoff run signoff/caytune_core.toml
+	signoff sim $(CONFIG) bands --corner tt --out $(BUILD)/core_bands
+	signoff sim $(CONFIG) startup --corner tt --out $(BUILD)/core_startup
+
 test: unit
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -67,7 +88,7 @@ test: unit
 # Not built yet
 # ----------------------------------------------------------------------------
 
-core model cal-sweep:
+model cal-sweep:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -1,0 +1,737 @@
+# ----------------------------------------------------------------------------
+# caytune_core.tcl   Magic layout of the tank core (pair, tail, bank, varactor)
+# ----------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/caytune_core.tcl
+# Run from the project's root, after `make netlist`. Writes build/layout/
+# caytune_core.mag with its device cells, and caytune_core.gds.
+#
+# Devices come from the kit's generators (magic::gencell). Every size is read
+# from the netlisted leaf cells below, so a size change in xschem needs no edit
+# here (the tail is read whole, finger sets and all). Wiring is explicit: each
+# device row has one horizontal Metal3 line a net, over the fingers (straps, in
+# rows of wide fingers) or under the row (buses reached by Metal2 drops), and
+# gate buses over the row; Metal4 trunks join the rows, at the sides or, for
+# the bank's bottom plates, straight under their MIM group; the MIM plates are
+# joined on Metal5 (bottom) and TopMetal1 (top); outp and outn are TopMetal1
+# spines over the outer MIM columns, mirrored about x = 0, that end at the top
+# edge (the inductor's pins). Rows from the bottom: tail mirror, tail switches,
+# tail PMOS, the bank bit by bit (bias NMOS, switch, bias PMOS; bit 4 nearest
+# the MIM arrays), gate resistors, varactors, pair, then the MIM arrays, the
+# fixed caps and the varactors' coupling caps.
+
+set root [pwd]
+set xs   $root/build/xschem
+
+# ----------------------------------------------------------------------------
+# Sizes, read from the netlisted cells: w per finger, l, fingers
+# ----------------------------------------------------------------------------
+proc netsize {cell dev} {
+    global xs
+    set f [open $xs/$cell.spice]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne "X$dev"} continue
+        set p [dict create ng 1 m 1]
+        foreach tok $line {
+            if {[regexp {^(w|l|ng|m)=([0-9.eE+-]+)(u?)$} $tok -> k v u]} {
+                if {$u eq "u"} {set v [expr {$v * 1e-6}]}
+                dict set p $k $v
+            }
+        }
+        set ng [dict get $p ng]
+        return [list [expr {[dict get $p w] * 1e6 / $ng}] [expr {[dict get $p l] * 1e6}] $ng]
+    }
+    error "netsize: no X$dev in $cell.spice"
+}
+proc capsize {cell dev} {
+    global xs
+    set f [open $xs/$cell.spice]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        if {![string match "X$dev*" [lindex $line 0]]} continue
+        regexp {w=([0-9.eE+-]+)} $line -> w
+        regexp {l=([0-9.eE+-]+)} $line -> l
+        return [list [expr {$w * 1e6}] [expr {$l * 1e6}]]
+    }
+    error "capsize: no X$dev in $cell.spice"
+}
+
+# every device of a cell: name {d g s b} model {w_finger l ng}
+proc devices {cell} {
+    global xs
+    set f [open $xs/$cell.spice]; set text [read $f]; close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s} $line -> n d g s b model]} continue
+        lappend out [list $n [list $d $g $s $b] $model [netsize $cell $n]]
+    }
+    return $out
+}
+set TAIL  [devices caytune_tail]            ;# the tail is read whole: its finger sets change
+set PAIR  [netsize caytune_pair M1]         ;# M2 is the same
+set MR    [netsize caytune_tail MR]
+set MV    [netsize caytune_varactor MVP]    ;# MVN is the same
+set RV    [capsize caytune_varactor RP]     ;# rppd w l (RN the same)
+set CC    [capsize caytune_varactor CCP]    ;# coupling MIM (CCN the same)
+set CF    [capsize caytune_bank CF1]        ;# fixed MIM (CF2 the same)
+set CU    [capsize caytune_bank CP0]        ;# unit MIM of the bank
+for {set k 0} {$k < 5} {incr k} {
+    set MSW($k) [netsize caytune_bank MS$k]
+    set MPB($k) [netsize caytune_bank MPP$k]
+    set MNB($k) [netsize caytune_bank MNP$k]
+}
+set NBITS 5
+
+# ----------------------------------------------------------------------------
+# Drawing helpers (microns)
+# ----------------------------------------------------------------------------
+proc g {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+# a via square of side s at (x, y) with pads of the two metals
+array set VIA {1 {via1 metal1 metal2} 2 {via2 metal2 metal3} 3 {via3 metal3 metal4}
+               4 {via4 metal4 metal5} 5 {via5 metal5 metal6}}
+proc via {n x y {pw 0.3} {ph 0.3}} {
+    # cut of the kit's size (Magic draws 0.2 for a 0.19 um cut), metal pads pw x ph
+    global VIA
+    set x [g $x]; set y [g $y]
+    lassign $VIA($n) cut lo hi
+    if {$n == 5} {set s 0.9; set pw 1.9; set ph 1.9} else {set s 0.2}
+    set h [expr {$s / 2.0}]
+    set a [expr {$pw / 2.0}]; set b [expr {$ph / 2.0}]
+    rect $lo [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    rect $hi [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {via $n $x $y 0.4 0.4}
+}
+proc hwire {layer y x1 x2 w} {
+    set y [g $y]; set x1 [g $x1]; set x2 [g $x2]
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 w} {
+    set x [g $x]; set y1 [g $y1]; set y2 [g $y2]
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
+}
+proc portlabel {name layer x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Devices: place one generated device with its lower-left corner at (x, y)
+# ----------------------------------------------------------------------------
+set GEO [dict create]
+set NINST 0
+proc findlab {lab} {
+    box 9999um 9999um 9999um 9999um
+    findlabel $lab
+    set b [box values]
+    if {[lindex $b 0] > 9000} {return {}}
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+# returns a dict: bbox (absolute), stripes (x list), sy (stripe y), gx gy (gate pad),
+# for rppd: r1 r2 (x y each)
+proc device {kind params x y} {
+    global GEO NINST
+    incr NINST
+    set name I$NINST
+    box 0 0 0 0
+    magic::gencell sg13g2::$kind $name {*}$params
+    select cell $name
+    set bb [box values]
+    set mx [g [expr {$x - [lindex $bb 0]}]]; set my [g [expr {$y - [lindex $bb 1]}]]
+    if {$mx >= 0} {move e ${mx}um} else {move w [g [expr {-$mx}]]um}
+    if {$my >= 0} {move n ${my}um} else {move s [g [expr {-$my}]]um}
+    select cell $name
+    set bb [box values]
+    set cd [instance list celldef $name]
+    load $cd
+    select top cell
+    set cb [box values]
+    set dx [expr {[lindex $bb 0] - [lindex $cb 0]}]
+    set dy [expr {[lindex $bb 1] - [lindex $cb 1]}]
+    set d [dict create name $name bbox $bb kind $kind]
+    if {$kind eq "rppd"} {
+        lassign [findlab R1] ax ay; lassign [findlab R2] bx by
+        dict set d r1 [list [expr {$ax + $dx}] [expr {$ay + $dy}]]
+        dict set d r2 [list [expr {$bx + $dx}] [expr {$by + $dy}]]
+    } elseif {$kind eq "cap_cmim"} {
+    } else {
+        set nf [dict get $params nf]
+        if {$nf == 1} {
+            lassign [findlab D] x0 sy; lassign [findlab S] x1 -
+        } else {
+            lassign [findlab D0] x0 sy; lassign [findlab S1] x1 -
+        }
+        set p [expr {$x1 - $x0}]
+        set st {}
+        for {set k 0} {$k <= $nf} {incr k} {lappend st [expr {$x0 + $k * $p + $dx}]}
+        dict set d stripes $st
+        dict set d sy [expr {$sy + $dy}]
+        lassign [findlab G] gx gy
+        if {$gx eq ""} {lassign [findlab G0] gx gy}
+        if {$gx eq ""} {
+            set gx [expr {$x0 + $p / 2.0}]; set gy 9999
+        }
+        dict set d gx [expr {$gx + $dx}]
+        dict set d gy [expr {$gy + $dy}]
+    }
+    load caytune_core
+    return $d
+}
+proc mos {type size} {
+    lassign $size w l nf
+    # no generator vias on the contacts: a finger's Metal2 would run its whole
+    # length beside the next one's, which couples a switch's two sides; the
+    # rows put one via where they reach a finger
+    set p [list w [g $w] l [g $l] nf $nf m 1 botc 0 guard 0 viagate 0 viasrc 0 viadrn 0]
+    if {$nf > 1} {lappend p conn_gates 1}
+    # narrow fingers: no generator vias on the contacts (they break V1.c); the
+    # rows reach them through a Metal1 stub instead
+    # and no generator gate contacts either: the row draws them over the device
+    if {$w < 1.0} {lappend p topc 0 conn_gates 0}
+    return [list sg13_lv_$type $p]
+}
+# ----------------------------------------------------------------------------
+# Rows. A row is a list of items {type size gate {stripe nets} x}; the row is
+# placed with its stripe centre at y; buses are drawn under and over it.
+# ----------------------------------------------------------------------------
+set BUSW   0.3       ;# Metal3 bus width
+set BUSP   0.8       ;# bus pitch
+set TRUNK  [dict create]   ;# net -> x of its Metal4 trunk
+set TRUNKY [dict create]   ;# net -> list of y where buses join it
+set SPINE  [dict create]   ;# outp / outn -> x of the TopMetal1 spine
+set SPINEY [dict create]
+set ROWTOP 0.0
+
+proc join_net {net y xlist} {
+    # a Metal3 bus at y over the points xlist, out to its trunk (or spine)
+    global TRUNK TRUNKY SPINE SPINEY BUSW
+    set xa [tcl::mathfunc::min {*}$xlist]; set xb [tcl::mathfunc::max {*}$xlist]
+    if {[dict exists $SPINE $net]} {
+        set x [dict get $SPINE $net]
+        hwire metal3 $y [expr {min($xa, $x)}] [expr {max($xb, $x)}] $BUSW
+        stack $x $y 3 6
+        dict lappend SPINEY $net $y
+    } else {
+        global XL
+        if {![dict exists $TRUNK $net]} {
+            dict set TRUNK $net [expr {-$XL - 4.0 - [dict size $TRUNK] * 1.0}]
+        }
+        set x [dict get $TRUNK $net]
+        hwire metal3 $y [expr {min($xa, $x)}] [expr {max($xb, $x)}] $BUSW
+        via 3 $x $y 0.4 0.4
+        dict lappend TRUNKY $net $y
+    }
+}
+
+# items: list of {kind params gatenet stripenets x}; nwell 1 for PMOS rows
+proc row {items nwell {sdorder {}} {gorder {}}} {
+    global ROWTOP BUSP BUSW TRUNK
+    # heights first, to find the stripe centre
+    set hmax 0.0
+    foreach it $items {
+        lassign $it kind params
+        lassign [devheight $kind $params] hh
+        set hmax [expr {max($hmax, $hh)}]
+    }
+    # S/D nets and gate nets of the row
+    set sdn {}; set gn {}
+    foreach it $items {
+        lassign $it kind params gnet snets
+        foreach n $snets {if {[lsearch $sdn $n] < 0} {lappend sdn $n}}
+        foreach n $gnet {if {[lsearch $gn $n] < 0} {lappend gn $n}}
+    }
+    # an order given for the buses (a quiet net between outp and outn)
+    if {$sdorder ne {}} {
+        if {[lsort $sdorder] ne [lsort $sdn]} {error "row: S/D order $sdorder is not $sdn"}
+        set sdn $sdorder
+    }
+    if {$gorder ne {}} {
+        if {[lsort $gorder] ne [lsort $gn]} {error "row: gate order $gorder is not $gn"}
+        set gn $gorder
+    }
+    # strap mode: every device a MOS of one finger width, wide enough to carry
+    # one Metal3 strap a S/D net over its fingers (no drops beside the fingers,
+    # which would couple the nets, such as a switch's two sides)
+    set ns [llength $sdn]
+    set ws {}
+    foreach it $items {
+        lassign $it kind params
+        if {$kind eq "rppd"} {set ws {}; break}
+        if {[lsearch $ws [dict get $params w]] < 0} {lappend ws [dict get $params w]}
+    }
+    set strap [expr {[llength $ws] == 1 && [lindex $ws 0] >= 1.5 && $ns * 0.6 <= [lindex $ws 0] - 0.3}]
+    set ybus0 [expr {$ROWTOP + 1.0}]
+    if {$strap} {
+        set yc [expr {$ROWTOP + 1.0 + $hmax / 2.0}]
+    } else {
+        set yc [expr {$ybus0 + ($ns - 1) * $BUSP + 1.6 + $hmax / 2.0}]
+    }
+    # place
+    set devs {}
+    foreach it $items {
+        lassign $it kind params gnet snets x
+        lassign [devheight $kind $params] hh ww
+        lappend devs [device $kind $params $x [expr {$yc - $hh / 2.0}]]
+    }
+    # buses under the row (one a S/D net), in sdn order from the bottom
+    set i 0
+    if {$strap} {
+        set sy0 [dict get [lindex $devs 0] sy]
+        # spread over the finger, as far apart as it allows
+        set span [expr {[lindex $ws 0] - 0.8}]
+        set step [expr {$ns > 1 ? $span / ($ns - 1) : 0.0}]
+        foreach n $sdn {set ysd($n) [expr {$sy0 + ($i - ($ns - 1) / 2.0) * $step}]; incr i}
+    } else {
+        foreach n $sdn {set ysd($n) [expr {$ybus0 + $i * $BUSP}]; incr i}
+    }
+    set ytop -1e9; set xmin 1e9; set xmax -1e9; set ybot 1e9
+    foreach d $devs {
+        lassign [dict get $d bbox] a b c e
+        set ytop [expr {max($ytop, $e)}]; set ybot [expr {min($ybot, $b)}]
+        set xmin [expr {min($xmin, $a)}]; set xmax [expr {max($xmax, $c)}]
+    }
+    # tap strip over the row
+    set ytap [expr {$ytop + 1.3}]
+    # gate buses over the tap strip
+    set i 0
+    foreach n $gn {set yg($n) [expr {$ytap + 1.0 + $i * $BUSP}]; incr i}
+    # drops and risers; xs(net) collects where each bus is reached
+    array set xs {}
+    set k 0
+    foreach it $items d $devs {
+        lassign $it kind params gnet snets
+        set wfin [dict get $params w]
+        if {$kind eq "rppd"} {
+            lassign [dict get $d r1] x1 y1; lassign [dict get $d r2] x2 y2
+            lappend xs($gnet) $x1
+            lappend xs([lindex $snets 0]) $x2
+            vwire metal2 $x1 $y1 $yg($gnet) 0.2
+            via 2 $x1 $yg($gnet) 0.2 0.3
+            vwire metal2 $x2 $y2 $ysd([lindex $snets 0]) 0.2
+            via 2 $x2 $ysd([lindex $snets 0]) 0.2 0.3
+            continue
+        }
+        set sy [dict get $d sy]
+        foreach sx [dict get $d stripes] n $snets {
+            set yb $ysd($n)
+            lappend xs($n) $sx
+            if {$strap} {
+                # vias on the finger's Metal1, under the strap
+                via 1 $sx $yb 0.2 0.3
+                # Metal2 pad of the area rule, kept off the gate contacts above
+                set pt [expr {min($yb + 0.375, $sy + $wfin / 2.0 - 0.25)}]
+                rect metal2 [expr {$sx - 0.1}] [expr {$pt - 0.75}] [expr {$sx + 0.1}] $pt
+                via 2 $sx $yb 0.2 0.3
+                rect metal3 [expr {$sx - 0.15}] [expr {$yb - 0.15}] [expr {$sx + 0.15}] [expr {$yb + 0.15}]
+                continue
+            }
+            if {$wfin < 1.0} {
+                # narrow fingers: Metal1 stub down past the device, then via1
+                set ys [expr {$ybot - 0.45}]
+                vwire metal1 $sx $sy $ys 0.2
+                via 1 $sx $ys 0.26 0.3
+                vwire metal2 $sx $ys $yb 0.2
+            } else {
+                via 1 $sx $sy 0.2 0.3
+                vwire metal2 $sx $sy $yb 0.2
+            }
+            via 2 $sx $yb 0.2 0.3
+            rect metal3 [expr {$sx - 0.15}] [expr {$yb - 0.15}] [expr {$sx + 0.15}] [expr {$yb + 0.15}]
+        }
+        set gx [dict get $d gx]; set gy [dict get $d gy]
+        # a via on every finger's gate contact (the generator's is left out),
+        # joined by a Metal2 bar over the device, then up to the gate bus
+        set st [dict get $d stripes]
+        set nfg [expr {[llength $st] - 1}]
+        set pitch [expr {([lindex $st end] - [lindex $st 0]) / $nfg}]
+        if {$wfin < 1.0} {
+            # narrow fingers: poly carried up from the gate to a contact of our own
+            set gx [expr {([lindex $st 0] + [lindex $st 1]) / 2.0}]
+            set gy [expr {$sy + $wfin / 2.0 + 0.6}]
+            set lg [dict get $params l]
+            for {set f 0} {$f < $nfg} {incr f} {
+                set xf [expr {$gx + $f * $pitch}]
+                rect poly [expr {$xf - $lg / 2.0}] [expr {$sy + $wfin / 2.0 + 0.1}] [expr {$xf + $lg / 2.0}] $gy
+                rect poly [expr {$xf - 0.15}] [expr {$gy - 0.15}] [expr {$xf + 0.15}] [expr {$gy + 0.15}]
+                rect polycont [expr {$xf - 0.08}] [expr {$gy - 0.08}] [expr {$xf + 0.08}] [expr {$gy + 0.08}]
+            }
+            set gy [expr {$gy - 0.1}]
+        }
+        set ybar [expr {$gy + 0.75}]
+        for {set f 0} {$f < $nfg} {incr f} {
+            set xf [expr {$gx + $f * $pitch}]
+            rect metal1 [expr {$xf - 0.15}] [expr {$gy - 0.1}] [expr {$xf + 0.15}] [expr {$gy + 0.35}]
+            rect via1 [expr {$xf - 0.1}] [expr {$gy + 0.1}] [expr {$xf + 0.1}] [expr {$gy + 0.3}]
+            rect metal2 [expr {$xf - 0.1}] [expr {$gy + 0.05}] [expr {$xf + 0.1}] [expr {$ybar + 0.1}]
+        }
+        hwire metal2 $ybar $gx [expr {$gx + ($nfg - 1) * $pitch}] 0.2
+        lappend xs($gnet) $gx
+        vwire metal2 $gx $ybar $yg($gnet) 0.2
+        via 2 $gx $yg($gnet) 0.2 0.3
+        rect metal3 [expr {$gx - 0.15}] [expr {$yg($gnet) - 0.15}] [expr {$gx + 0.15}] [expr {$yg($gnet) + 0.15}]
+    }
+    # buses, each to its trunk
+    # each bus spans only the devices on its net, out to its trunk
+    foreach n $sdn {
+        join_net $n $ysd($n) $xs($n)
+    }
+    foreach n $gn {
+        join_net $n $yg($n) $xs($n)
+    }
+    # tap strip: substrate tie (vss) or n-well tie (vdd), Metal1 to the trunk
+    set x1 [expr {$xmin - 0.3}]; set x2 [expr {$xmax + 0.3}]
+    if {$nwell} {
+        rect nwell [expr {$x1 - 0.6}] [expr {$ybot - 0.4}] [expr {$x2 + 0.6}] [expr {$ytap + 0.75}]
+        rect nsd $x1 [expr {$ytap - 0.25}] $x2 [expr {$ytap + 0.25}]
+        rect nsc [expr {$x1 + 0.1}] [expr {$ytap - 0.1}] [expr {$x2 - 0.1}] [expr {$ytap + 0.1}]
+        set tnet vdd
+    } else {
+        rect psd $x1 [expr {$ytap - 0.25}] $x2 [expr {$ytap + 0.25}]
+        rect psc [expr {$x1 + 0.1}] [expr {$ytap - 0.1}] [expr {$x2 - 0.1}] [expr {$ytap + 0.1}]
+        set tnet vss
+    }
+    rect metal1 $x1 [expr {$ytap - 0.2}] $x2 [expr {$ytap + 0.2}]
+    set xt [dict get $TRUNK $tnet]
+    hwire metal1 $ytap $x2 $xt 0.4
+    stack $xt $ytap 1 4
+    global TRUNKY
+    dict lappend TRUNKY $tnet $ytap
+    set ROWTOP [expr {$ytap + 1.0 + [llength $gn] * $BUSP + 1.0}]
+    if {$nwell} {set ROWTOP [expr {$ROWTOP + 0.8}]}
+}
+
+set HCACHE [dict create]
+proc devheight {kind params} {
+    global HCACHE
+    set key "$kind $params"
+    if {![dict exists $HCACHE $key]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$kind probe {*}$params
+        select cell probe
+        set b [box values]
+        delete
+        dict set HCACHE $key [list [expr {[lindex $b 3] - [lindex $b 1]}] [expr {[lindex $b 2] - [lindex $b 0]}]]
+    }
+    return [dict get $HCACHE $key]
+}
+
+# lays items out left to right from x0 with a gap; returns items with x set
+proc lineup {items x0 gap} {
+    set out {}
+    set x $x0
+    foreach it $items {
+        lassign $it kind params
+        lassign [devheight $kind $params] hh ww
+        lappend out [concat [lrange $it 0 3] [list $x]]
+        set x [expr {$x + $ww + $gap}]
+    }
+    return $out
+}
+proc rowwidth {items gap} {
+    set x 0
+    foreach it $items {
+        lassign $it kind params
+        lassign [devheight $kind $params] hh ww
+        set x [expr {$x + $ww + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+# centred on x = 0
+proc centred {items gap} {
+    return [lineup $items [expr {-[rowwidth $items $gap] / 2.0}] $gap]
+}
+# mirrored halves: left items placed from the centre outwards to the left
+proc mirrored {left right gap centregap} {
+    set wl [rowwidth $left $gap]
+    set l [lineup [lreverse $left] [expr {-$centregap / 2.0 - $wl}] $gap]
+    set r [lineup $right [expr {$centregap / 2.0}] $gap]
+    return [concat $l $r]
+}
+proc stripes {nf a b} {
+    # nets of nf+1 stripes alternating a, b, a, ...
+    set s {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend s [expr {$k % 2 ? $b : $a}]}
+    return $s
+}
+proc item {type size gate a b} {
+    lassign [mos $type $size] kind p
+    lassign $size w l nf
+    return [list $kind $p $gate [stripes $nf $a $b]]
+}
+proc unit2 {type size gate ends mid} {
+    # one 2-finger unit of an interdigitated device: ends, mid, ends
+    lassign $size w l nf
+    lassign [mos $type [list $w $l 2]] kind p
+    return [list $kind $p $gate [list $ends $mid $ends]]
+}
+
+# ----------------------------------------------------------------------------
+# Start
+# ----------------------------------------------------------------------------
+file mkdir $root/build/layout
+cd $root/build/layout
+foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
+load caytune_core
+snap internal
+
+# half-width of the device area and of the MIM arrays, for the spines and trunks
+set GAP   0.6
+set CP    [expr {[lindex $CU 0] + 2.2}]   ;# unit MIM pitch
+set NCOL  8
+set XARR  [expr {2.0 + $NCOL * $CP}]       ;# outer edge of a MIM array
+# widest device row: the b4 switch with its bias devices
+set wsw4 [lindex [devheight {*}[mos nmos $MSW(4)]] 1]
+set wnb4 [lindex [devheight {*}[mos nmos $MNB(4)]] 1]
+set XDEV [expr {max($wsw4 / 2.0, $wnb4 + 2.0) + 1.0}]
+set XL   [expr {max($XDEV, $XARR) + 4.0}]
+# spines over the outermost MIM column
+set XSP [expr {$XARR - 2.0 - 0.5 * $CP}]
+dict set SPINE outp [expr {-$XSP}]
+dict set SPINE outn $XSP
+# MIM array rows: groups of {bit first-col ncols}, each row NCOL units wide
+# groups per array row: {bit first-col ncols}
+set arows {}
+set units {}
+for {set k [expr {$NBITS - 1}]} {$k >= 0} {incr k -1} {lappend units $k [expr {1 << $k}]}
+set cur {}; set col 0
+foreach {k n} $units {
+    while {$n > 0} {
+        set take [expr {min($n, $NCOL - $col)}]
+        lappend cur [list $k $col $take]
+        incr col $take; incr n -$take
+        if {$col == $NCOL} {lappend arows $cur; set cur {}; set col 0}
+    }
+}
+if {$cur ne {}} {lappend arows $cur}
+# sp_k and sn_k rise on Metal4 straight under their MIM group: a column of the
+# group's first row that no other bit uses
+set used {}
+foreach ar $arows {
+    foreach grp $ar {
+        lassign $grp k c0 nc
+        if {[info exists tcol($k)]} continue
+        for {set c $c0} {$c < $c0 + $nc} {incr c} {
+            if {[lsearch $used $c] < 0} {set tcol($k) $c; lappend used $c; break}
+        }
+        if {![info exists tcol($k)]} {error "no free column for bit $k"}
+    }
+}
+for {set k 0} {$k < $NBITS} {incr k} {
+    set x [expr {2.0 + ($tcol($k) + 0.5) * $CP - 1.5}]
+    dict set TRUNK sp$k [expr {-$x}]
+    dict set TRUNK sn$k $x
+}
+set left  {gp iref en}
+set right {gn vtune vdd vss b0 b1 b2 b3 b4 src}
+set i 0
+foreach n $left  {dict set TRUNK $n [expr {-$XL - 4.0 - $i * 1.0}]; incr i}
+set i 0
+foreach n $right {dict set TRUNK $n [expr {$XL + 4.0 + $i * 1.0}]; incr i}
+
+# ----------------------------------------------------------------------------
+# Tail: mirror row (interdigitated with dummies), switch row, PMOS row
+# ----------------------------------------------------------------------------
+# mirror: every NMOS whose gate is the mirror's gate net, as 2-finger units
+# (one 1-finger unit for an odd count), spread through the row so that each
+# finger set is interdigitated with the others; dummies at both ends
+set mgate gate
+set units {}
+set others {}
+set pmos {}
+foreach dv $TAIL {
+    lassign $dv n nets model size
+    lassign $nets d g sn b
+    lassign $size w l ng
+    if {$model eq "sg13_lv_pmos"} {lappend pmos $dv; continue}
+    if {$g ne $mgate || $sn ne "vss"} {lappend others $dv; continue}
+    set nu [expr {($ng + 1) / 2}]
+    for {set i 0} {$i < $nu} {incr i} {
+        set pos [expr {($i + 0.5) / $nu}]
+        if {$ng == 1} {
+            lappend units [list $pos [item nmos $size $g vss $d]]
+        } elseif {$i == $nu - 1 && $ng % 2 == 1} {
+            lappend units [list [expr {0.5 + 1e-6 * $i}] [item nmos [list $w $l 1] $g vss $d]]
+        } else {
+            lappend units [list $pos [unit2 nmos $size $g vss $d]]
+        }
+    }
+}
+set mirror {}
+foreach u [lsort -real -index 0 $units] {lappend mirror [lindex $u 1]}
+lassign $MR mrw mrl
+set dummy [unit2 nmos [list $mrw $mrl 2] vss vss vss]
+set mirror [concat [list $dummy] $mirror [list $dummy]]
+row [centred $mirror $GAP] 0
+# switches and the enable logic (NMOS), then the PMOS
+set sw {}
+foreach dv $others {
+    lassign $dv n nets model size
+    lassign $nets d g sn b
+    lappend sw [item nmos $size $g $d $sn]
+}
+row [centred $sw 1.0] 0
+set pw {}
+foreach dv $pmos {
+    lassign $dv n nets model size
+    lassign $nets d g sn b
+    lappend pw [item pmos $size $g $d $sn]
+}
+row [centred $pw 1.0] 1
+
+# ----------------------------------------------------------------------------
+# Bank switches and bias devices: for each bit an NMOS row (bias P | switch |
+# bias N) and a PMOS row (bias P | bias N), mirrored about x = 0
+# ----------------------------------------------------------------------------
+# bit 0 lowest: the big bits' plates are nearest their MIM groups
+for {set k 0} {$k < $NBITS} {incr k} {
+    set wsw [lindex [devheight {*}[mos nmos $MSW($k)]] 1]
+    row [mirrored [list [item nmos $MNB($k) b$k sp$k vss]] [list [item nmos $MNB($k) b$k sn$k vss]] $GAP 4.0] 0
+    row [centred [list [item nmos $MSW($k) b$k sp$k sn$k]] $GAP] 0
+    row [mirrored [list [item pmos $MPB($k) b$k sp$k vdd]] [list [item pmos $MPB($k) b$k sn$k vdd]] $GAP 4.0] 1
+}
+
+# ----------------------------------------------------------------------------
+# Varactor: gate resistors (substrate row), then the PMOS pair on the centre line
+# ----------------------------------------------------------------------------
+lassign $RV rw rl
+set rp [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gp {vss}]
+set rn [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gn {vss}]
+row [mirrored [list $rp] [list $rn] $GAP 4.0] 0
+row [mirrored [list [item pmos $MV gp vtune vtune]] [list [item pmos $MV gn vtune vtune]] $GAP 2.0] 1
+
+# ----------------------------------------------------------------------------
+# Cross-coupled pair: 2-finger units in ABBA order, dummies at both ends; last
+# row under the MIM arrays, so that outp and outn are short
+# ----------------------------------------------------------------------------
+set nu [expr {[lindex $PAIR 2] / 2}]
+set pr {}
+for {set i 0} {$i < 2 * $nu} {incr i} {
+    if {($i % 4 == 0) || ($i % 4 == 3)} {
+        lappend pr [unit2 nmos $PAIR outn src outp]
+    } else {
+        lappend pr [unit2 nmos $PAIR outp src outn]
+    }
+}
+set pd [unit2 nmos $PAIR src src src]   ;# dummy: gate, drain and source on src, so it is off and shorted
+row [centred [concat [list $pd] $pr [list $pd]] $GAP] 0 {outp src outn} {outn src outp}
+
+# ----------------------------------------------------------------------------
+# MIM caps. Bank arrays: left outp-side units (top plate outp, bottom sp_k),
+# right the mirror image (outn, sn_k). Rows of NCOL units from the centre out.
+# ----------------------------------------------------------------------------
+proc cap {w l x y} {
+    # centre at (x, y)
+    set p [list w [g $w] l [g $l]]
+    lassign [devheight cap_cmim $p] hh ww
+    set d [device cap_cmim $p [expr {$x - $ww / 2.0}] [expr {$y - $hh / 2.0}]]
+    return [dict get $d name]
+}
+set y [expr {$ROWTOP + 6.0}]
+lassign $CU cuw cul
+set cu5 [expr {$cuw + 1.2}]   ;# Metal5 bottom plate of a unit
+foreach ar $arows {
+    set j 0
+    foreach grp $ar {
+        lassign $grp k c0 nc
+        foreach side {-1 1} pn {p n} out {outp outn} {
+            for {set c $c0} {$c < $c0 + $nc} {incr c} {
+                cap $cuw $cul [expr {$side * (2.0 + ($c + 0.5) * $CP)}] $y
+            }
+            # bottom plates of the group joined on Metal5
+            set xa [expr {$side * (2.0 + ($c0 + 0.5) * $CP)}]
+            set xb [expr {$side * (2.0 + ($c0 + $nc - 0.5) * $CP)}]
+            hwire metal5 $y $xa $xb $cu5
+            # down to Metal3 under the group, out to the trunk of s$pn$k
+            set yl [expr {$y - 2.0 + 2.0 * $j}]
+            set xt [dict get $TRUNK s$pn$k]
+            if {$xt >= min($xa, $xb) - 3.0 && $xt <= max($xa, $xb) + 3.0} {
+                stack $xt $yl 3 5
+            } else {
+                stack $xa $yl 3 5
+                hwire metal3 $yl $xa $xt 0.3
+                via 3 $xt $yl 0.4 0.4
+            }
+            dict lappend TRUNKY s$pn$k $yl
+        }
+        incr j
+    }
+    # top plates of the row joined on TopMetal1, out to the spines
+    foreach side {-1 1} out {outp outn} {
+        hwire metal6 $y [expr {$side * 2.0}] [dict get $SPINE $out] 2.0
+        dict lappend SPINEY $out $y
+    }
+    set y [expr {$y + $CP}]
+}
+
+# Fixed caps on the centre line, antiparallel: CF1 top outp, bottom outn; CF2
+# the mirror image
+lassign $CF cfw cfl
+set cfx [expr {$cfw / 2.0 + 2.5}]
+set y [expr {$y + $cfl / 2.0}]
+foreach side {-1 1} top {outp outn} bot {outn outp} {
+    set x [expr {$side * $cfx}]
+    cap $cfw $cfl $x $y
+    hwire metal6 $y $x [dict get $SPINE $top] 2.0
+    dict lappend SPINEY $top $y
+    set yl [expr {$y + $side * 3.0}]
+    stack $x $yl 3 5
+    set xs [dict get $SPINE $bot]
+    hwire metal3 $yl $x $xs 0.3
+    stack $xs $yl 3 6
+    dict lappend SPINEY $bot $yl
+}
+set y [expr {$y + $cfl / 2.0 + 4.0}]
+
+# Varactor coupling caps: CCP top outp, bottom gp; CCN the mirror image
+lassign $CC ccw ccl
+set ccx [expr {$ccw / 2.0 + 2.5}]
+set y [expr {$y + $ccl / 2.0}]
+foreach side {-1 1} top {outp outn} bot {gp gn} {
+    set x [expr {$side * $ccx}]
+    cap $ccw $ccl $x $y
+    hwire metal6 $y $x [dict get $SPINE $top] 2.0
+    dict lappend SPINEY $top $y
+    stack $x $y 3 5
+    set xt [dict get $TRUNK $bot]
+    hwire metal3 $y $x $xt 0.3
+    via 3 $xt $y 0.4 0.4
+    dict lappend TRUNKY $bot $y
+}
+set YTOP [expr {$y + $ccl / 2.0 + 4.0}]
+
+# ----------------------------------------------------------------------------
+# Trunks (Metal4) and spines (TopMetal1), port labels
+# ----------------------------------------------------------------------------
+set ybot 0.5
+foreach {n x} $TRUNK {
+    if {![dict exists $TRUNKY $n]} continue
+    set ys [dict get $TRUNKY $n]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]; set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    if {[lsearch {iref en vtune b0 b1 b2 b3 b4 vdd vss} $n] >= 0} {
+        set y1 $ybot
+        vwire metal4 $x $y1 $y2 0.3
+        portlabel $n metal4 $x $y1
+    } else {
+        vwire metal4 $x $y1 $y2 0.3
+    }
+}
+foreach {n x} $SPINE {
+    set y1 [tcl::mathfunc::min {*}[dict get $SPINEY $n]]
+    rect metal6 [expr {$x - 1.25}] [expr {$y1 - 1.25}] [expr {$x + 1.25}] $YTOP
+    portlabel $n metal6 $x [expr {$YTOP - 1.0}]
+}
+
+select top cell
+puts "caytune_core: [box values]"
+writeall force
+gds write caytune_core.gds
+quit -noprompt
