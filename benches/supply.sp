@@ -11,6 +11,7 @@
 .param ten=0.1n noise_step=100p
 .include $ROOT/benches/lib/vco_chain.spice
 .include $ROOT/benches/lib/logic_cells.spice
+vlogic  vdd     vdd_logic       0
 
 * The logic's 382 cells make every time step slow, so the VCO is kicked to
 * near its final amplitude as en rises, as in the bands bench, and the
@@ -26,14 +27,30 @@ rlclk   lclk_s  lclk    50
 set num_threads=1
 alter vset dc = 0.3
 tran 5p 13n 0 5p
+
+* A failed measure keeps its old value, so each starts from an impossible one.
+foreach name ichip ibias swing first last
+  let $name = 10
+end
 meas tran ichip avg i(vdd) from=6n to=13n
 meas tran ibias avg i(vbias) from=6n to=13n
 meas tran swing pp v(outp) from=6n to=13n
-let idd = -(ichip + ibias)*1e3
+meas tran first when v(outp)=v(outn) rise=1 from=6n
+meas tran last  when v(outp)=v(outn) rise=7 from=6n
+if (abs(ichip) > 5) or (abs(ibias) > 5) or (swing > 5) or (first > 5) or (last > 5)
+  echo "supply: a measure failed"
+  quit 1
+end
 if swing < 0.2
   echo "supply: the VCO is not running"
   quit 1
 end
-echo "idd_ma = $&idd"
+
+* Code 0 reaches the bank through the real drivers, so this frequency is
+* the top of the band table as the logic sets it.
+let idd_ma = -(ichip + ibias)*1e3
+let cover_high_mhz = 6/(last - first)*1e-6
+print idd_ma
+print cover_high_mhz
 .endc
 .end
