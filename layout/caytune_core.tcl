@@ -16,7 +16,8 @@
 # spines over the outer MIM columns, mirrored about x = 0, that end at the top
 # edge (the inductor's pins). Rows from the bottom: tail mirror, tail switches,
 # tail PMOS, the bank bit by bit (bias NMOS, switch, bias PMOS; bit 4 nearest
-# the MIM arrays), gate resistors, varactors, pair, then the MIM arrays, the
+# the MIM arrays), gate resistors, bias divider with its switch, varactors,
+# pair, then the MIM arrays, the
 # fixed caps and the varactors' coupling caps.
 
 set root [pwd]
@@ -71,6 +72,11 @@ set MR    [netsize caytune_tail MR]
 set MV    [netsize caytune_varactor MVP]    ;# MVN is the same
 set RV    [capsize caytune_varactor RP]     ;# rppd w l (RN the same)
 set CC    [capsize caytune_varactor CCP]    ;# coupling MIM (CCN the same)
+set RB1   [capsize caytune_varactor RB1]    ;# bias divider, upper rppd
+set RB2   [capsize caytune_varactor RB2]    ;# bias divider, lower rppd
+set MBS   [netsize caytune_varactor MBS]    ;# divider switch
+set MIPV  [netsize caytune_varactor MIP]    ;# enable inverter
+set MINV  [netsize caytune_varactor MIN]
 set CF    [capsize caytune_bank CF1]        ;# fixed MIM (CF2 the same)
 set CU    [capsize caytune_bank CP0]        ;# unit MIM of the bank
 for {set k 0} {$k < 5} {incr k} {
@@ -603,9 +609,19 @@ for {set k 0} {$k < $NBITS} {incr k} {
 # Varactor: gate resistors (substrate row), then the PMOS pair on the centre line
 # ----------------------------------------------------------------------------
 lassign $RV rw rl
-set rp [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gp {vss}]
-set rn [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gn {vss}]
+set rp [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gp {bias}]
+set rn [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gn {bias}]
 row [mirrored [list $rp] [list $rn] $GAP 4.0] 0
+
+# gate bias divider (top to bias to vss) and its switch, off in power-down;
+# venb is the varactor's own enable inverse, apart from the tail's enb
+lassign $RB1 r1w r1l
+lassign $RB2 r2w r2l
+set rb1 [list rppd [list w [g $r1w] l [g $r1l] guard 0 bar 0] top {bias}]
+set rb2 [list rppd [list w [g $r2w] l [g $r2l] guard 0 bar 0] bias {vss}]
+row [centred [list $rb1 $rb2] 2.0] 0
+row [centred [list [item nmos $MINV en venb vss]] $GAP] 0
+row [centred [list [item pmos $MIPV en venb vdd] [item pmos $MBS venb vdd top]] 1.0] 1
 row [mirrored [list [item pmos $MV gp vtune vtune]] [list [item pmos $MV gn vtune vtune]] $GAP 2.0] 1
 
 # ----------------------------------------------------------------------------

@@ -6,5 +6,5 @@
 xpair      outp outn src vss                      caytune_pair
 xtail      iref en b3 b4 src vdd vss              caytune_tail
 xbank      outp outn b0 b1 b2 b3 b4 vdd vss       caytune_bank
-xvaractor  outp outn vtune vdd vss                caytune_varactor
+xvaractor  outp outn vtune en vdd vss             caytune_varactor
 .ends caytune_core
