@@ -13,10 +13,10 @@
 .include $ROOT/benches/lib/logic_cells.spice
 vlogic  vdd     vdd_logic       0
 
-* The logic's 382 cells make every time step slow, so the VCO is kicked to
-* near its final amplitude as en rises, as in the bands bench, and the
-* current is taken from 6 to 13 ns. The logic is reset at 1 ns and clocked at
-* the top band's div8 rate from 2 ns.
+* The logic makes every time step slow, so the VCO is kicked to near its
+* final amplitude as en rises, as in the bands bench, and the current and
+* frequency are taken from 8 to 12 ns, once both have settled. The logic is
+* reset at 1 ns and clocked at the top band's div8 rate from 2 ns.
 ikick   outp    0       pwl(0 0 0.3n 0 0.4n 4m 0.6n 0)
 vlclk   lclk_s  0       pulse(0 {vdd} 2n 50p 50p 1.7n 3.5n)
 rlclk   lclk_s  lclk    50
@@ -26,17 +26,22 @@ rlclk   lclk_s  lclk    50
 .control
 set num_threads=1
 alter vset dc = 0.3
-tran 5p 13n 0 5p
+
+* Trapezoidal integration at a 10 ps step reads the frequency and current
+* within 0.1% of gear at 2.5 ps and reltol 1e-4, in a third of the time.
+* Gear at 10 ps reads the frequency 0.5% low.
+option reltol=1e-3 method=trap
+tran 10p 12n 0 10p
 
 * A failed measure keeps its old value, so each starts from an impossible one.
 foreach name ichip ibias swing first last
   let $name = 10
 end
-meas tran ichip avg i(vdd) from=6n to=13n
-meas tran ibias avg i(vbias) from=6n to=13n
-meas tran swing pp v(outp) from=6n to=13n
-meas tran first when v(outp)=v(outn) rise=1 from=6n
-meas tran last  when v(outp)=v(outn) rise=7 from=6n
+meas tran ichip avg i(vdd) from=8n to=12n
+meas tran ibias avg i(vbias) from=8n to=12n
+meas tran swing pp v(outp) from=8n to=12n
+meas tran first when v(outp)=v(outn) rise=1 from=8n
+meas tran last  when v(outp)=v(outn) rise=7 from=8n
 if (abs(ichip) > 5) or (abs(ibias) > 5) or (swing > 5) or (first > 5) or (last > 5)
   echo "supply: a measure failed"
   quit 1

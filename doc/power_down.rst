@@ -1,0 +1,129 @@
+.. ---------------------------------------------------------------------------
+.. power_down.rst   power-down state and supply current by block
+.. ---------------------------------------------------------------------------
+
+==========================
+Caytune power-down current
+==========================
+
+1. Power-down state
+===================
+
+Power-down is entered when en is low. The tail opens its series switch in
+iref and clamps the mirror gate to vss, so the tank stops and both tank nodes
+settle at vdd through the inductor. The varactor's gate-bias divider is cut
+from vdd. The buffer's first-stage footer opens
+and a small clamp holds the stage-1 output at vdd, so clk is held low. Every
+TSPC stage of the prescaler forces its second node low and its output low,
+so div8 is low and the logic receives no clock. The bank drivers keep
+driving the retained code, so the bank needs no settling at the next wake.
+
+The calibration logic stays powered. Its search registers are held cleared
+by the synchronised enable, and the registers listed below keep their state
+until rst_n is asserted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Register
+     - Bits
+     - Content
+   * - code_kept
+     - 5
+     - Code found by the last completed search
+   * - n_kept
+     - 12
+     - N of the search that was last started
+   * - calibrated
+     - 1
+     - code_kept holds a result
+   * - pending
+     - 1
+     - A search was started and not sealed, so the next wake searches again
+   * - hold
+     - 1
+     - Tuning line held at 0.6 V
+   * - trial
+     - 5
+     - Trial code of the current or interrupted search, shown on code while no result is kept
+
+2. Supply current by block
+==========================
+
+The supply current in power-down is measured at the fast corner (ff, 1.32 V,
+85 C, bcs passives), where leakage is highest. The specification's limit is
+5 uA with the logic retained. Each block of the VCO is fed from vdd through
+its own sense source in the sleep bench, and the figures are averages over
+30 to 40 ns of a transient that starts with the logic reset and en low. The
+table below gives the schematic-level result of the sleep bench at the fast
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Block
+     - Current (uA)
+     - Leakage path
+   * - Calibration logic (354 cells, 53 flip-flops)
+     - 2.222
+     - Every cell, 1.091 uA of it in the flip-flops
+   * - Tail and reference switch
+     - 1.484
+     - Mirror output devices, fed from the tank through the pair (1.465), and the opened iref switch (0.018)
+   * - Bank switch bias, varactor bias switch and tail enable
+     - 0.262
+     - Core vdd pin, less the varactor wells
+   * - Buffer
+     - 0.322
+     - Output inverters (0.15), stage-1 footers (0.07), stage-2 PMOS (0.06)
+   * - Prescaler
+     - 0.061
+     - Three static TSPC stages
+   * - Bank drivers
+     - 0.030
+     - Five sg13g2_buf_1
+   * - Varactor wells
+     - < 0.001
+     - n-well to vtune
+   * - Bench fixtures
+     - 0.049
+     - Enable buffer and the load inverters on div8 and the logic outputs
+   * - Total
+     - 4.429
+     -
+
+Note that the current that leaks into the iref pin is counted with the tail,
+because on the chip it leaves the reference through the opened switch.
+
+3. Calibration logic
+====================
+
+The logic is synthesised onto single-drive sg13g2_stdcell cells. The mapping
+leaves out the multiplexer, and, or, xor, a21o, a22oi and inverted-input
+cells, which leak about twice as much as the nand, nor and and-or-invert
+cells that replace them. The search sequencer has a binary state code in
+which every state that writes a retained register has a code of weight two.
+An asynchronous abort only clears state bits, so it can never pass through
+another such state on its way to IDLE. The count window starts its counter
+at 1023 - limit, so the limit is computed from n_kept and never stored. The
+netlist closes timing at 320 MHz at the three Liberty corners with a 5%
+derate. Its slack is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Liberty corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow, 1.08 V, 125 C
+     - 0.110
+     - 0.277
+   * - typical, 1.20 V, 25 C
+     - 1.165
+     - 0.176
+   * - fast, 1.32 V, -40 C
+     - 1.828
+     - 0.118
