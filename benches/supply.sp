@@ -1,4 +1,4 @@
-* supply: active current at code 0, 0.3 V, with the logic
+* supply: active current and frequency at code 0, 0.3 V, with the logic
 
 .include $ROOT/spice/caytune_core.spice
 .include $ROOT/spice/caytune_inductor.spice
