@@ -13,6 +13,13 @@ when the rule applied to the bench's own div8 count gives the same bit, that
 count agrees within one with the tank frequency, the window lasts two
 reference periods within one div8 cycle, and the next trial moves the
 frequency the right way.
+
+div8 is judged over the whole run from its first full edge. A runt is a
+pulse that crosses vdd/2 but turns back before 0.8 vdd (rising) or 0.2 vdd
+(falling). Every half-period between full edges must last 4 tank cycles
+within half a cycle, counted on the tank's own phase, so a bank switch that
+moves the frequency inside the half-period moves the expectation with it.
+A run of bad half-periods is one glitch.
 """
 
 import os
@@ -78,6 +85,111 @@ def tank_frequency(tank_edges, start, end):
     if len(inside) < 3:
         raise TraceError(f"tank not oscillating from {start * 1e9:.1f} to {end * 1e9:.1f} ns")
     return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+# ----------------------------------------------------------------------------
+# div8 edges
+# ----------------------------------------------------------------------------
+
+DIV8_LOW = 0.2
+DIV8_HIGH = 0.8
+HALF_CYCLES = 4
+HALF_BAND = 0.5
+
+
+def tank_rising(time, tank, hysteresis=0.02):
+    """Rising zero crossings of the tank, each after a dip below -hysteresis."""
+    found = []
+    armed = False
+    for index in range(1, len(tank)):
+        if tank[index] < -hysteresis:
+            armed = True
+        before, after = tank[index - 1], tank[index]
+        if armed and before < 0 <= after:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return found
+
+
+def tank_phase(tank_edges, when):
+    """Tank cycles since its first rising edge, interpolated between edges."""
+    low, high = 0, len(tank_edges) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if tank_edges[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    return low + (when - tank_edges[low]) / (tank_edges[high] - tank_edges[low])
+
+
+def div8_transitions(time, values, vdd):
+    """Full-swing edges at their vdd/2 crossing, and runts, after the first sample."""
+    if any(value > 1.5 * vdd or value < -0.5 * vdd for value in values):
+        raise TraceError("div8 outside the supply range")
+    middle, low, high = vdd / 2, DIV8_LOW * vdd, DIV8_HIGH * vdd
+    state = values[0] > middle
+    edges, runts = [], []
+    crossing = None
+    for index in range(1, len(values)):
+        value = values[index]
+        before = values[index - 1]
+        rising = before < middle <= value
+        falling = before >= middle > value
+        if rising or falling:
+            share = (before - middle) / (before - value)
+            when = time[index - 1] + share * (time[index] - time[index - 1])
+            if crossing is None and rising != state:
+                crossing = when
+            elif crossing is not None and rising == state:
+                runts.append(crossing)
+                crossing = None
+        if crossing is not None and ((not state and value > high) or (state and value < low)):
+            edges.append((crossing, not state))
+            state = not state
+            crossing = None
+    return edges, runts
+
+
+def check_div8(trace, enable, vdd, switches):
+    """Glitch events on div8, and the spread of its half-periods in tank cycles."""
+    time = trace["time"]
+    edges, runts = div8_transitions(time, trace["div8"], vdd)
+    tank_edges = tank_rising(time, trace["tank"])
+    if len(tank_edges) < 2:
+        raise TraceError("tank never runs")
+    edges = [edge for edge in edges if edge[0] > max(enable, tank_edges[0])]
+    runts = [runt for runt in runts if runt > enable]
+    if len(edges) < 2:
+        raise TraceError("div8 never runs after en")
+
+    last = len(tank_edges) - 1
+    checked = [edge for edge, _ in edges if edge <= tank_edges[-1]]
+    if len(checked) < 2:
+        raise TraceError("div8 never runs while the tank does")
+    halves = []
+    for start, end in zip(checked, checked[1:]):
+        halves.append((start, tank_phase(tank_edges, end) - tank_phase(tank_edges, start)))
+    tail = last - tank_phase(tank_edges, checked[-1])
+    if tail > HALF_CYCLES + HALF_BAND:
+        halves.append((checked[-1], tail))
+
+    for switch in switches:
+        if switch > tank_edges[-1] or tank_phase(tank_edges, switch) > last - 4 * HALF_CYCLES:
+            raise TraceError(f"trace ends less than two div8 cycles after the code change"
+                             f" at {switch * 1e9:.1f} ns")
+
+    events = []
+    bad_before = False
+    for start, cycles in halves:
+        bad = abs(cycles - HALF_CYCLES) > HALF_BAND
+        if bad and not bad_before:
+            events.append((start, f"half-period of {cycles:.2f} tank cycles"))
+        bad_before = bad
+    events += [(runt, "runt") for runt in runts]
+    cycles = [cycles for _, cycles in halves]
+    return sorted(events), min(cycles), max(cycles), len(halves)
 
 
 # ----------------------------------------------------------------------------
@@ -163,11 +275,21 @@ def main(argv):
         n, vdd = int(argv[2]), float(argv[3])
         decisions = judge(trace, n, vdd)
         enable = crossings(trace["time"], trace["en"], vdd / 2)[0]
+        switches = [when for when, _, _ in code_changes(trace, vdd) if when > enable]
+        glitches, shortest, longest, halves = check_div8(trace, enable, vdd, switches)
     except (OSError, ValueError) as error:
         print(f"decisions: {error}", file=sys.stderr)
         return 1
     wanted = 1 if argv[4] == "first" else 5
     report(decisions, enable, wanted)
+
+    for when, kind in glitches:
+        nearest = min(switches, key=lambda switch: abs(switch - when), default=None)
+        after = "" if nearest is None else f", {(when - nearest) * 1e9:+.2f} ns from a code change"
+        print(f"div8 glitch: {kind} at {when * 1e9:.2f} ns{after}")
+    print(f"div8: {halves} half-periods over {len(switches)} code changes,"
+          f" {shortest:.3f} to {longest:.3f} tank cycles")
+    print(f"div8_glitches = {len(glitches)}")
     if argv[4] == "first":
         if not decisions:
             print("decisions: no decision made", file=sys.stderr)

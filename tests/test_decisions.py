@@ -140,6 +140,97 @@ def test_search_without_end(tmp_path, capsys):
     assert figures(capsys)["decisions_right"] == 4
 
 
+# div8 through the bank switch at 415 ns
+
+def div8_edit(text, change, after=415e-9):
+    """Trace with div8 changed by change(values, rise, fall) near a code change."""
+    rows = [line.split() for line in text.splitlines()]
+    values = [float(row[3]) for row in rows]
+    times = [float(row[0]) for row in rows]
+    start = next(i for i, when in enumerate(times) if when > after)
+    rise = next(i for i in range(start, len(values)) if values[i - 1] < VDD / 2 <= values[i])
+    fall = next(i for i in range(rise, len(values)) if values[i - 1] >= VDD / 2 > values[i])
+    change(values, rise, fall)
+    for row, value in zip(rows, values):
+        row[3] = f"{value:.6e}"
+    return "\n".join(" ".join(row) for row in rows) + "\n"
+
+
+def glitches(tmp_path, capsys, text):
+    assert run(tmp_path, text) == 0
+    return figures(capsys)["div8_glitches"]
+
+
+def test_div8_clean(tmp_path, capsys):
+    assert glitches(tmp_path, capsys, synthetic(KEPT)) == 0
+
+
+def test_div8_clean_through_search(tmp_path, capsys):
+    text = synthetic(SEARCH, end=1.75e-6, hold_fall=1620e-9)
+    assert run(tmp_path, text, mode="search") == 0
+    assert figures(capsys)["div8_glitches"] == 0
+
+
+def test_div8_runt_after_switch(tmp_path, capsys):
+    # 100 ps to 0.6 vdd inside a low half, under the 0.8 vdd of a full edge
+    def runt(values, rise, fall):
+        values[fall + 5:fall + 10] = [0.6 * VDD] * 5
+    assert glitches(tmp_path, capsys, div8_edit(synthetic(KEPT), runt)) == 1
+
+
+def test_div8_narrow_full_pulse(tmp_path, capsys):
+    def pulse(values, rise, fall):
+        values[fall + 5:fall + 10] = [VDD] * 5
+    assert glitches(tmp_path, capsys, div8_edit(synthetic(KEPT), pulse)) == 1
+
+
+def test_div8_missing_pulse(tmp_path, capsys):
+    def missing(values, rise, fall):
+        values[rise:fall] = [0.0] * (fall - rise)
+    assert glitches(tmp_path, capsys, div8_edit(synthetic(KEPT), missing)) == 1
+
+
+def test_div8_one_cycle_slip(tmp_path, capsys):
+    # one tank cycle at 1.86 GHz is 27 samples: a 5-cycle high half then a
+    # 3-cycle low half is one event
+    def slip(values, rise, fall):
+        values[fall:fall + 27] = [VDD] * 27
+    assert glitches(tmp_path, capsys, div8_edit(synthetic(KEPT), slip)) == 1
+
+
+def test_div8_small_delay_step_is_clean(tmp_path, capsys):
+    # a 60 ps later fall, a tenth of a tank cycle, is within the band
+    def late(values, rise, fall):
+        values[fall:fall + 3] = [VDD] * 3
+    assert glitches(tmp_path, capsys, div8_edit(synthetic(KEPT), late)) == 0
+
+
+def test_div8_stops(tmp_path, capsys):
+    def stop(values, rise, fall):
+        values[fall:] = [0.0] * (len(values) - fall)
+    assert glitches(tmp_path, capsys, div8_edit(synthetic(KEPT), stop)) == 1
+
+
+def test_div8_cut_at_last_switch(tmp_path, capsys):
+    # bit 0 dropped at 1620 ns: 12 ns of trace after it pass, 3 ns refuse
+    segments = SEARCH[:4] + [(1315e-9, 21, 1.90e9), (1620e-9, 20, 1.95e9)]
+    assert run(tmp_path, synthetic(segments, end=1.632e-6), mode="search") == 0
+    assert figures(capsys)["div8_glitches"] == 0
+    assert run(tmp_path, synthetic(segments, end=1.623e-6), mode="search") == 1
+
+
+def test_div8_never_runs(tmp_path):
+    def flat(values, rise, fall):
+        values[:] = [0.0] * len(values)
+    assert run(tmp_path, div8_edit(synthetic(KEPT), flat)) == 1
+
+
+def test_div8_garbled(tmp_path):
+    def garbled(values, rise, fall):
+        values[rise:fall] = [40.0] * (fall - rise)
+    assert run(tmp_path, div8_edit(synthetic(KEPT), garbled)) == 1
+
+
 # refused traces
 
 def test_reset_not_seen(tmp_path):

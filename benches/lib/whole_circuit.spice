@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * whole_circuit.spice   VCO, bank drivers, hold switch and logic
 * ----------------------------------------------------------------------------
-* 10 MHz reference and N = 185, so 4 x count compares with the frequency in
-* units of 10 MHz. The deck gives the d_cosim model, cal, with the library's
-* path. en rises at 105 ns while ref is high, so a stale ref level
-* would shorten the first window.
+* The deck sets ref_period and n_value, and gives the d_cosim model, cal, with
+* the library's path. 4 x count then compares the frequency with N in units
+* of the reference frequency. en rises at 5 ns while ref is high, so a stale
+* ref level would shorten the first window.
 
 * supply and reference current
 vdd     vdd     0       {vdd}
@@ -12,7 +12,7 @@ vhigh   high    0       {vdd}
 xref    iref    vdd vdd                                                    bench_reference
 
 * reference clock, reset and enable, through their source impedance
-vref    ref_s   0       pulse({vdd} 0 70n 100p 100p 49.9n 100n)
+vref    ref_s   0       pulse({vdd} 0 {0.7*ref_period} 100p 100p {ref_period/2-100p} {ref_period})
 rref    ref_s   ref     50
 vrst    rst_s   0       pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})
 rrst    rst_s   rst_n   1k
@@ -21,19 +21,32 @@ ren     en_s    en_in   1k
 xenbuf  en      en_in   vdd 0                                          sg13g2_buf_2
 rrecal  0       recal   1k
 
-* N = 185 = 000010111001
-rn11    0       n11     1k
-rn10    0       n10     1k
-rn9     0       n9      1k
-rn8     0       n8      1k
-rn7     high    n7      1k
-rn6     0       n6      1k
-rn5     high    n5      1k
-rn4     high    n4      1k
-rn3     high    n3      1k
-rn2     0       n2      1k
-rn1     0       n1      1k
-rn0     high    n0      1k
+* divide ratio, one level per bit of n_value
+.func   n_bit(k) {floor(n_value/pow(2, k)) - 2*floor(n_value/pow(2, k+1))}
+vn11    n11_s   0       {vdd*n_bit(11)}
+vn10    n10_s   0       {vdd*n_bit(10)}
+vn9     n9_s    0       {vdd*n_bit(9)}
+vn8     n8_s    0       {vdd*n_bit(8)}
+vn7     n7_s    0       {vdd*n_bit(7)}
+vn6     n6_s    0       {vdd*n_bit(6)}
+vn5     n5_s    0       {vdd*n_bit(5)}
+vn4     n4_s    0       {vdd*n_bit(4)}
+vn3     n3_s    0       {vdd*n_bit(3)}
+vn2     n2_s    0       {vdd*n_bit(2)}
+vn1     n1_s    0       {vdd*n_bit(1)}
+vn0     n0_s    0       {vdd*n_bit(0)}
+rn11    n11_s   n11     1k
+rn10    n10_s   n10     1k
+rn9     n9_s    n9      1k
+rn8     n8_s    n8      1k
+rn7     n7_s    n7      1k
+rn6     n6_s    n6      1k
+rn5     n5_s    n5      1k
+rn4     n4_s    n4      1k
+rn3     n3_s    n3      1k
+rn2     n2_s    n2      1k
+rn1     n1_s    n1      1k
+rn0     n0_s    n0      1k
 
 * VCO with a seeded start current into one tank node, sized as in
 * vco_chain.spice
