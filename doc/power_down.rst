@@ -12,10 +12,10 @@ Caytune power-down current
 Power-down is entered when en is low. The tail opens its series switch in
 iref and clamps the mirror gate to vss, so the tank stops and both tank nodes
 settle at vdd through the inductor. The varactor's gate-bias divider is cut
-from vdd. The buffer's first-stage footer opens
-and a small clamp holds the stage-1 output at vdd, so clk is held low. Every
-TSPC stage of the prescaler forces its second node low and its output low,
-so div8 is low and the logic receives no clock. The bank drivers keep
+from vdd. The buffer's first-stage footer opens and a small clamp holds the
+stage-1 output at vdd, so clk is held low. Every TSPC stage of the prescaler
+forces its second node low and its output low, so div8 is low and the logic
+receives no clock. The bank drivers keep
 driving the retained code, so the bank needs no settling at the next wake.
 
 The calibration logic stays powered. Its search registers are held cleared
