@@ -18,6 +18,7 @@ CORNER_JOBS ?= 4
 LAYOUT      := $(BUILD)/layout/caytune_core.gds
 CORE_SCH    := $(BUILD)/lvs/caytune_core.spice
 CORE_CELLS  := $(patsubst %,$(BUILD)/xschem/caytune_%.spice,pair tail bank varactor)
+CORE_PEX    := $(BUILD)/extracted/caytune_core_fingers.spice
 
 .PHONY: all build netlist cosim logic layout unit typ test corners core model cal-sweep clean
 
@@ -44,14 +45,19 @@ logic: $(LOGIC)
 $(LOGIC): rtl/caytune_cal.sv scripts/synth_cal.sh
 	./scripts/synth_cal.sh $(BUILD)/logic
 
-# the tank core's layout (Magic, kit generators) and its schematic for LVS
-layout: $(LAYOUT) $(CORE_SCH)
+# the tank core's layout (Magic, kit generators), its schematic for LVS and
+# its extraction with each device's fingers joined, which the benches simulate
+layout: $(LAYOUT) $(CORE_SCH) $(CORE_PEX)
 
 $(LAYOUT): layout/caytune_core.tcl scripts/layout.sh scripts/layout_gds.py $(CORE_CELLS)
 	./scripts/layout.sh
 
 $(CORE_SCH): spice/caytune_core.spice scripts/core_schematic.sh $(CORE_CELLS)
 	./scripts/core_schematic.sh $@
+
+$(CORE_PEX): $(LAYOUT) $(CORE_SCH) scripts/merge_fingers.py
+	signoff extract signoff/caytune_core.toml caytune_core
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/caytune_core.spice $@
 
 # ----------------------------------------------------------------------------
 # Tests
