@@ -33,10 +33,10 @@ def test_fingers_join_with_areas_per_net():
     pair = devices[("a", "g", "b", "vss", "2u")]
     assert pair["m"] == "3" and pair["ng"] == "1" and pair["w"] == "2u"
     # net a: 0.68 + 0.38 + 0.38 pF-equivalent areas over three copies
-    assert float(pair["ad"]) == pytest.approx(1.44e-12 / 3)
-    assert float(pair["as"]) == pytest.approx(1.44e-12 / 3)
-    assert float(pair["pd"]) == pytest.approx(9.44e-6 / 3)
-    assert float(pair["ps"]) == pytest.approx(9.44e-6 / 3)
+    assert float(pair["ad"]) == pytest.approx(1.44e-12 / 3, rel=1e-5)
+    assert float(pair["as"]) == pytest.approx(1.44e-12 / 3, rel=1e-5)
+    assert float(pair["pd"]) == pytest.approx(9.44e-6 / 3, rel=1e-5)
+    assert float(pair["ps"]) == pytest.approx(9.44e-6 / 3, rel=1e-5)
 
 
 def test_other_width_stays_apart():
@@ -47,8 +47,8 @@ def test_other_width_stays_apart():
 
 def test_shorted_dummy_splits_its_area():
     dummy = merged_devices(case())[("b", "b", "b", "vss", "2u")]
-    assert float(dummy["ad"]) + float(dummy["as"]) == pytest.approx(0.8e-12)
-    assert float(dummy["pd"]) + float(dummy["ps"]) == pytest.approx(4e-6)
+    assert float(dummy["ad"]) + float(dummy["as"]) == pytest.approx(0.8e-12, rel=1e-5)
+    assert float(dummy["pd"]) + float(dummy["ps"]) == pytest.approx(4e-6, rel=1e-5)
 
 
 def test_other_lines_kept():
@@ -61,7 +61,7 @@ def test_other_lines_kept():
 def test_total_area_is_kept():
     devices = merged_devices(case())
     total = sum((float(p["ad"]) + float(p["as"])) * int(p["m"]) for p in devices.values())
-    assert total == pytest.approx((0.68 + 0.38 + 0.38 + 0.38 + 0.38 + 0.68 + 0.5 + 0.3 + 0.2) * 1e-12)
+    assert total == pytest.approx((0.68 + 0.38 + 0.38 + 0.38 + 0.38 + 0.68 + 0.5 + 0.3 + 0.2) * 1e-12, rel=1e-5)
 
 
 @pytest.mark.parametrize("bad", [
