@@ -56,7 +56,7 @@ $(CORE_SCH): spice/caytune_core.spice scripts/core_schematic.sh $(CORE_CELLS)
 	./scripts/core_schematic.sh $@
 
 $(CORE_PEX): $(LAYOUT) $(CORE_SCH) scripts/merge_fingers.py
-	signoff extract signoff/caytune_core.toml caytune_core
+	signoff extract -D extraction= --to $(BUILD)/extracted signoff/caytune_core.toml caytune_core
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/caytune_core.spice $@
 
 # ----------------------------------------------------------------------------

@@ -546,7 +546,8 @@ foreach n $right {dict set TRUNK $n [expr {$XL + 4.0 + $i * 1.0}]; incr i}
 # ----------------------------------------------------------------------------
 # Tail: mirror row (interdigitated with dummies), switch row, PMOS row
 # ----------------------------------------------------------------------------
-# mirror: every NMOS whose gate is the mirror's gate net, as 2-finger units
+# mirror: every NMOS whose gate is the mirror's gate net (sources on the foot
+# switches), as 2-finger units
 # (one 1-finger unit for an odd count), spread through the row so that each
 # finger set is interdigitated with the others; dummies at both ends
 set mgate gate
@@ -558,16 +559,16 @@ foreach dv $TAIL {
     lassign $nets d g sn b
     lassign $size w l ng
     if {$model eq "sg13_lv_pmos"} {lappend pmos $dv; continue}
-    if {$g ne $mgate || $sn ne "vss"} {lappend others $dv; continue}
+    if {$g ne $mgate} {lappend others $dv; continue}
     set nu [expr {($ng + 1) / 2}]
     for {set i 0} {$i < $nu} {incr i} {
         set pos [expr {($i + 0.5) / $nu}]
         if {$ng == 1} {
-            lappend units [list $pos [item nmos $size $g vss $d]]
+            lappend units [list $pos [item nmos $size $g $sn $d]]
         } elseif {$i == $nu - 1 && $ng % 2 == 1} {
-            lappend units [list [expr {0.5 + 1e-6 * $i}] [item nmos [list $w $l 1] $g vss $d]]
+            lappend units [list [expr {0.5 + 1e-6 * $i}] [item nmos [list $w $l 1] $g $sn $d]]
         } else {
-            lappend units [list $pos [unit2 nmos $size $g vss $d]]
+            lappend units [list $pos [unit2 nmos $size $g $sn $d]]
         }
     }
 }

@@ -28,13 +28,13 @@ T {reference, 4 / 0.5 um: long channel for matching, low enough Vgs for the tail
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} -20 20 0 0 {name=l6 lab=gate}
-C {lab_pin.sym} 20 50 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 50 0 1 {name=l7 lab=footr}
 C {lab_pin.sym} 20 20 0 1 {name=l8 lab=vss}
 T {base, 24 fingers of the reference: 2.4 mA, sized for code 0 at fast and cold} 340 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 20 0 0 {name=MT l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -10 0 1 {name=l9 lab=src}
 C {lab_pin.sym} 280 20 0 0 {name=l10 lab=gate}
-C {lab_pin.sym} 320 50 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 320 50 0 1 {name=l11 lab=foot}
 C {lab_pin.sym} 320 20 0 1 {name=l12 lab=vss}
 T {clamp: holds the mirror gate at vss in power-down} 40 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -57,7 +57,7 @@ T {b3 step, 3 fingers: codes 8 to 15 and 24 to 31} 640 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MT3 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l45 lab=d3}
 C {lab_pin.sym} 580 -200 0 0 {name=l46 lab=gate}
-C {lab_pin.sym} 620 -170 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 620 -170 0 1 {name=l47 lab=foot}
 C {lab_pin.sym} 620 -200 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MB3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 1 {name=l49 lab=src}
@@ -68,7 +68,7 @@ T {b4 step, 8 fingers: codes 16 to 31} 640 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 20 0 0 {name=MT4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -10 0 1 {name=l29 lab=d4}
 C {lab_pin.sym} 580 20 0 0 {name=l30 lab=gate}
-C {lab_pin.sym} 620 50 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 620 50 0 1 {name=l31 lab=foot}
 C {lab_pin.sym} 620 20 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MB4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -150 0 1 {name=l33 lab=src}
@@ -80,10 +80,22 @@ where the bank loss is highest} 640 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT34 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l37 lab=d34}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=gate}
-C {lab_pin.sym} 620 330 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 620 330 0 1 {name=l39 lab=foot}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MB34 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 150 0 1 {name=l41 lab=d4}
 C {lab_pin.sym} 580 180 0 0 {name=l42 lab=b3}
 C {lab_pin.sym} 620 210 0 1 {name=l43 lab=d34}
 C {lab_pin.sym} 620 180 0 1 {name=l44 lab=vss}
+T {foot switches: the off mirror leaks 1.5 uA at fast through its drains, and en opens its
+sources; 192 / 8 um keeps both feet near 10 mV and at the mirror ratio} 940 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MF l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l53 lab=foot}
+C {lab_pin.sym} 880 200 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 920 230 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 920 200 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=MFR l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 290 0 1 {name=l57 lab=footr}
+C {lab_pin.sym} 880 320 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 920 350 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 920 320 0 1 {name=l60 lab=vss}
