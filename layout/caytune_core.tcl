@@ -15,9 +15,9 @@
 # joined on Metal5 (bottom) and TopMetal1 (top); outp and outn are TopMetal1
 # spines over the outer MIM columns, mirrored about x = 0, that end at the top
 # edge (the inductor's pins). Rows from the bottom: tail mirror, tail switches,
-# tail PMOS, the bank bit by bit (bias NMOS, switch, bias PMOS; bit 4 nearest
-# the MIM arrays), gate resistors, bias divider with its switch, varactors,
-# pair, then the MIM arrays, the
+# tail PMOS, gate resistors, bias divider with its switch, varactors, pair,
+# the bank bit by bit (bias NMOS, switch, bias PMOS; bit 0 nearest the MIM
+# arrays), then the MIM arrays, the
 # fixed caps and the varactors' coupling caps.
 
 set root [pwd]
@@ -507,7 +507,7 @@ dict set SPINE outn $XSP
 # groups per array row: {bit first-col ncols}
 set arows {}
 set units {}
-for {set k [expr {$NBITS - 1}]} {$k >= 0} {incr k -1} {lappend units $k [expr {1 << $k}]}
+for {set k 0} {$k < $NBITS} {incr k} {lappend units $k [expr {1 << $k}]}
 set cur {}; set col 0
 foreach {k n} $units {
     while {$n > 0} {
@@ -519,7 +519,7 @@ foreach {k n} $units {
 }
 if {$cur ne {}} {lappend arows $cur}
 # sp_k and sn_k rise on Metal4 straight under their MIM group: a column of the
-# group's first row that no other bit uses
+# lowest of its rows that no other bit uses
 set used {}
 foreach ar $arows {
     foreach grp $ar {
@@ -528,8 +528,10 @@ foreach ar $arows {
         for {set c $c0} {$c < $c0 + $nc} {incr c} {
             if {[lsearch $used $c] < 0} {set tcol($k) $c; lappend used $c; break}
         }
-        if {![info exists tcol($k)]} {error "no free column for bit $k"}
     }
+}
+for {set k 0} {$k < $NBITS} {incr k} {
+    if {![info exists tcol($k)]} {error "no free column for bit $k"}
 }
 for {set k 0} {$k < $NBITS} {incr k} {
     set x [expr {2.0 + ($tcol($k) + 0.5) * $CP - 1.5}]
@@ -595,18 +597,6 @@ foreach dv $pmos {
 row [centred $pw 1.0] 1
 
 # ----------------------------------------------------------------------------
-# Bank switches and bias devices: for each bit an NMOS row (bias P | switch |
-# bias N) and a PMOS row (bias P | bias N), mirrored about x = 0
-# ----------------------------------------------------------------------------
-# bit 0 lowest: the big bits' plates are nearest their MIM groups
-for {set k 0} {$k < $NBITS} {incr k} {
-    set wsw [lindex [devheight {*}[mos nmos $MSW($k)]] 1]
-    row [mirrored [list [item nmos $MNB($k) b$k sp$k vss]] [list [item nmos $MNB($k) b$k sn$k vss]] $GAP 4.0] 0
-    row [centred [list [item nmos $MSW($k) b$k sp$k sn$k]] $GAP] 0
-    row [mirrored [list [item pmos $MPB($k) b$k sp$k vdd]] [list [item pmos $MPB($k) b$k sn$k vdd]] $GAP 4.0] 1
-}
-
-# ----------------------------------------------------------------------------
 # Varactor: gate resistors (substrate row), then the PMOS pair on the centre line
 # ----------------------------------------------------------------------------
 lassign $RV rw rl
@@ -626,8 +616,7 @@ row [centred [list [item pmos $MIPV en venb vdd] [item pmos $MBS venb vdd top]] 
 row [mirrored [list [item pmos $MV gp vtune vtune]] [list [item pmos $MV gn vtune vtune]] $GAP 2.0] 1
 
 # ----------------------------------------------------------------------------
-# Cross-coupled pair: 2-finger units in ABBA order, dummies at both ends; last
-# row under the MIM arrays, so that outp and outn are short
+# Cross-coupled pair: 2-finger units in ABBA order, dummies at both ends
 # ----------------------------------------------------------------------------
 set nu [expr {[lindex $PAIR 2] / 2}]
 set pr {}
@@ -640,6 +629,20 @@ for {set i 0} {$i < 2 * $nu} {incr i} {
 }
 set pd [unit2 nmos $PAIR src src src]   ;# dummy: gate, drain and source on src, so it is off and shorted
 row [centred [concat [list $pd] $pr [list $pd]] $GAP] 0 {outp src outn} {outn src outp}
+
+# ----------------------------------------------------------------------------
+# Bank switches and bias devices: for each bit an NMOS row (bias P | switch |
+# bias N) and a PMOS row (bias P | bias N), mirrored about x = 0
+# ----------------------------------------------------------------------------
+# The rows sit right under the MIM arrays, bit 0 nearest, and the arrays fill
+# from bit 0 up: a bit's switch node carries the wire to its group, and that
+# fixed load costs the small bits most of their step.
+for {set k [expr {$NBITS - 1}]} {$k >= 0} {incr k -1} {
+    set wsw [lindex [devheight {*}[mos nmos $MSW($k)]] 1]
+    row [mirrored [list [item nmos $MNB($k) b$k sp$k vss]] [list [item nmos $MNB($k) b$k sn$k vss]] $GAP 4.0] 0
+    row [centred [list [item nmos $MSW($k) b$k sp$k sn$k]] $GAP] 0
+    row [mirrored [list [item pmos $MPB($k) b$k sp$k vdd]] [list [item pmos $MPB($k) b$k sn$k vdd]] $GAP 4.0] 1
+}
 
 # ----------------------------------------------------------------------------
 # MIM caps. Bank arrays: left outp-side units (top plate outp, bottom sp_k),
@@ -667,8 +670,9 @@ foreach ar $arows {
             set xa [expr {$side * (2.0 + ($c0 + 0.5) * $CP)}]
             set xb [expr {$side * (2.0 + ($c0 + $nc - 0.5) * $CP)}]
             hwire metal5 $y $xa $xb $cu5
-            # down to Metal3 under the group, out to the trunk of s$pn$k
-            set yl [expr {$y - 2.0 + 2.0 * $j}]
+            # down to Metal3 under the group, out to the trunk of s$pn$k; up to
+            # four groups a row, all of them tapped inside the Metal5 plate
+            set yl [expr {$y - 2.25 + 1.5 * $j}]
             set xt [dict get $TRUNK s$pn$k]
             if {$xt >= min($xa, $xb) - 3.0 && $xt <= max($xa, $xb) + 3.0} {
                 stack $xt $yl 3 5
