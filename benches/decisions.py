@@ -14,7 +14,8 @@ count agrees within one with the tank frequency, the window lasts two
 reference periods within one div8 cycle, and the next trial moves the
 frequency the right way.
 
-div8 is judged over the whole run from its first full edge. A runt is a
+div8 is judged from its first full edge once the tank runs to the end of the
+trace, which must reach two div8 cycles past every code change. A runt is a
 pulse that crosses vdd/2 but turns back before 0.8 vdd (rising) or 0.2 vdd
 (falling). Every half-period between full edges must last 4 tank cycles
 within half a cycle, counted on the tank's own phase, so a bank switch that
