@@ -15,8 +15,9 @@ set num_threads=1
 option reltol=1e-3
 let high = @vdd[dc]
 
-* both sides of every tail step
-compose codes values 0 7 8 15 16 23 24 31
+* group starts hold the largest amplitude and group ends the least,
+* code 31 the least of all
+compose codes values 0 3 4 15 16 27 28 31
 let index = 0
 while index < 8
   let code = codes[index]

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {caytune_tail   NMOS tail mirror, stepped by b4 and b3} -160 -360 0 0 0.4 0.4 {}
-C {ipin.sym} -140 -300 0 0 {name=p1 lab=iref}
-C {ipin.sym} -140 -280 0 0 {name=p2 lab=en}
+T {caytune_tail   NMOS tail mirror, stepped by b2, b3 and b4} -160 -360 0 0 0.4 0.4 {}
+C {ipin.sym} -140 -320 0 0 {name=p1 lab=iref}
+C {ipin.sym} -140 -300 0 0 {name=p2 lab=en}
+C {ipin.sym} -140 -280 0 0 {name=p8 lab=b2}
 C {ipin.sym} -140 -260 0 0 {name=p6 lab=b3}
 C {ipin.sym} -140 -240 0 0 {name=p7 lab=b4}
 C {iopin.sym} -140 -220 0 0 {name=p3 lab=src}
@@ -30,7 +31,8 @@ C {lab_pin.sym} 20 -10 0 1 {name=l5 lab=gate}
 C {lab_pin.sym} -20 20 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 20 50 0 1 {name=l7 lab=footr}
 C {lab_pin.sym} 20 20 0 1 {name=l8 lab=vss}
-T {base, 24 fingers of the reference: 2.4 mA, sized for code 0 at fast and cold} 340 -40 0 0 0.25 0.25 {}
+T {base, 24 fingers of the reference: 2.4 mA, sized for code 0 at fast and cold;
+the steps add up to 3.8 mA at code 31} 340 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 20 0 0 {name=MT l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -10 0 1 {name=l9 lab=src}
 C {lab_pin.sym} 280 20 0 0 {name=l10 lab=gate}
@@ -53,8 +55,8 @@ C {lab_pin.sym} 320 270 0 1 {name=l21 lab=enb}
 C {lab_pin.sym} 280 300 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 320 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l24 lab=vss}
-T {b3 step, 3 fingers: codes 8 to 15 and 24 to 31} 640 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MT3 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {b3 step, 4 fingers} 640 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MT3 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l45 lab=d3}
 C {lab_pin.sym} 580 -200 0 0 {name=l46 lab=gate}
 C {lab_pin.sym} 620 -170 0 1 {name=l47 lab=foot}
@@ -64,7 +66,8 @@ C {lab_pin.sym} 920 -230 0 1 {name=l49 lab=src}
 C {lab_pin.sym} 880 -200 0 0 {name=l50 lab=b3}
 C {lab_pin.sym} 920 -170 0 1 {name=l51 lab=d3}
 C {lab_pin.sym} 920 -200 0 1 {name=l52 lab=vss}
-T {b4 step, 8 fingers: codes 16 to 31} 640 -40 0 0 0.25 0.25 {}
+T {b4 step, 8 fingers: with b2 and b3 the current rises 0.2 mA every fourth code,
+so no code boundary moves the amplitude, and with it the varactor, by much} 640 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 20 0 0 {name=MT4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -10 0 1 {name=l29 lab=d4}
 C {lab_pin.sym} 580 20 0 0 {name=l30 lab=gate}
@@ -75,17 +78,16 @@ C {lab_pin.sym} 620 -150 0 1 {name=l33 lab=src}
 C {lab_pin.sym} 580 -120 0 0 {name=l34 lab=b4}
 C {lab_pin.sym} 620 -90 0 1 {name=l35 lab=d4}
 C {lab_pin.sym} 620 -120 0 1 {name=l36 lab=vss}
-T {b3 and b4 step, 2 fingers through the b4 switch: codes 24 to 31,
-where the bank loss is highest} 640 120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT34 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l37 lab=d34}
+T {b2 step, 2 fingers} 640 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MT2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l37 lab=d2}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=gate}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=foot}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MB34 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 150 0 1 {name=l41 lab=d4}
-C {lab_pin.sym} 580 180 0 0 {name=l42 lab=b3}
-C {lab_pin.sym} 620 210 0 1 {name=l43 lab=d34}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 150 0 1 {name=l41 lab=src}
+C {lab_pin.sym} 580 180 0 0 {name=l42 lab=b2}
+C {lab_pin.sym} 620 210 0 1 {name=l43 lab=d2}
 C {lab_pin.sym} 620 180 0 1 {name=l44 lab=vss}
 T {foot switches: the off mirror leaks 1.5 uA at fast through its drains, and en opens its
 sources; 192 / 8 um keeps both feet near 10 mV and at the mirror ratio} 940 120 0 0 0.25 0.25 {}

@@ -18,14 +18,14 @@ C {lab_pin.sym} 0 -90 0 0 {name=l2 lab=gp}
 C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=CCN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -150 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 300 -90 0 0 {name=l4 lab=gn}
-T {20 um / 8 fingers, 1 um: Kvco at code 0 under 150 MHz/V at slow, where the C-V is steepest at 0.6 V;
+T {24 um / 8 fingers, 1 um: two band steps of span on the drawn core, Kvco at code 0 under 150 MHz/V at slow;
 source and drain on vtune, n-well on vdd} 40 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 20 0 0 {name=MVP l=1u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 20 0 0 {name=MVP l=1u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 1 {name=l5 lab=vtune}
 C {lab_pin.sym} -20 20 0 0 {name=l6 lab=gp}
 C {lab_pin.sym} 20 50 0 1 {name=l7 lab=vtune}
 C {lab_pin.sym} 20 20 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 20 0 0 {name=MVN l=1u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 20 0 0 {name=MVN l=1u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -10 0 1 {name=l9 lab=vtune}
 C {lab_pin.sym} 280 20 0 0 {name=l10 lab=gn}
 C {lab_pin.sym} 320 50 0 1 {name=l11 lab=vtune}
