@@ -1,0 +1,227 @@
+.. ---------------------------------------------------------------------------
+.. cpu.rst   CPU time and accuracy settings of the benches
+.. ---------------------------------------------------------------------------
+
+==================
+Caytune CPU time
+==================
+
+1. Whole-circuit benches
+========================
+
+The first and search benches simulate the VCO on transistors with the
+calibration logic co-simulated through d_cosim. Both start from the seeded
+trrandom current into one tank node, which is stopped at 60 ns once the tank
+has grown, and both run with trapezoidal integration at reltol 2e-3 and a
+largest step of 10 ps. Every decision is judged against the bench's own div8
+count and the tank frequency in its window, and div8 is checked for runts and
+for half-periods off 4 tank cycles by more than half a cycle through every
+bank switch (div8_glitches). The two benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 8 12 14 16 24
+
+   * - Bench
+     - Reference
+     - N
+     - Run
+     - Corners
+     - Budget, one core
+     - Figures
+   * - first
+     - 10 MHz
+     - 185
+     - 0.37 us
+     - tt, slow, fast
+     - 5 min a corner
+     - decision_us, decision_right, div8_glitches
+   * - search
+     - 20 MHz
+     - 94
+     - 0.85 us
+     - tt
+     - 12 min
+     - decisions_right, div8_glitches
+
+At a 20 MHz reference one count is 80 MHz, about five band steps, and the
+offset of the rule is zero below N = 128, so the search keeps a bit while
+4 x count > 94. The first two trials lie clear of that threshold and the last
+three within one count of it, so the search keeps and drops bits and the
+path that it takes depends on where the div8 edges fall in each window. The
+run allows one missed reference edge at the start and still covers the last
+decision and the fall of hold.
+
+1.1 Accuracy settings
+---------------------
+
+The settings were chosen from runs of copies of each deck that differ only in
+their options, all on the schematic core at typical from one frozen copy of
+the netlists. The tighter run uses the configuration's gear integration at
+reltol 1e-4 with a 5 ps step. CPU is the user time of one ngspice run on the
+design machine while other simulations shared it.
+
+The first decision was compared in the runs below (0.37 us at the 10 MHz
+reference, N = 185). The window holds code 10000 and the trial after it code
+11000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 8 12 10 8 12 12 8 8
+
+   * - Run
+     - Integration
+     - reltol
+     - Start current
+     - Decision
+     - Count
+     - Tank in window
+     - Tank after switch
+     - Glitches
+     - CPU
+   * - s_first_tight
+     - gear, 5 ps
+     - 1e-4
+     - whole run
+     - 0.330 us
+     - 51
+     - 2013.8 MHz
+     - 1885.7 MHz
+     - 0
+     - 7.3 min
+   * - s_first_gear3
+     - gear, 10 ps
+     - 1e-3
+     - whole run
+     - 0.330 us
+     - 50
+     - 2009.8 MHz
+     - 1882.2 MHz
+     - 0
+     - 3.4 min
+   * - s_first_chosen
+     - trap, 10 ps
+     - 2e-3
+     - whole run
+     - 0.329 us
+     - 50
+     - 2012.8 MHz
+     - 1885.0 MHz
+     - 0
+     - 2.4 min
+   * - s_first_quiet
+     - trap, 10 ps
+     - 2e-3
+     - to 60 ns
+     - 0.329 us
+     - 50
+     - 2012.5 MHz
+     - 1884.8 MHz
+     - 0
+     - 1.9 min
+
+The tank in that window gives 50.35 counts, so 50 and 51 are both right. The
+count and the decision time, which ends on a div8 edge, follow the phase of
+div8 against the reference.
+
+The search was compared in the runs below (0.85 us at the 20 MHz reference,
+N = 94). Decisions are given from bit 4 to bit 0, 1 for a kept bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 16 28 8 8
+
+   * - Run
+     - Integration
+     - Start current
+     - Decisions, right
+     - Tank in each window (MHz)
+     - Glitches
+     - CPU
+   * - s_search_tight
+     - gear 1e-4, 5 ps
+     - whole run
+     - 1 0 1 1 1, 5 of 5
+     - 2015.0, 1885.7, 1946.7, 1915.5, 1900.6
+     - 0
+     - 16.1 min
+   * - s_search_chosen
+     - trap 2e-3, 10 ps
+     - whole run
+     - 1 1 0 0 1, 5 of 5
+     - 2014.0, 1885.0, 1829.5, 1856.7, 1870.8
+     - 0
+     - 6.1 min
+   * - s_search_quiet
+     - trap 2e-3, 10 ps
+     - to 60 ns
+     - 1 0 1 1 1, 5 of 5
+     - 2013.7, 1884.7, 1945.6, 1914.6, 1899.7
+     - 0
+     - 4.3 min
+
+The second window of s_search_chosen counted 24 where the tank gives 23.56,
+so that run kept bit 3 and took another path, which the judge also found
+right. Where the trials agree, the chosen settings read the tank within
+1.3 MHz (0.07 %) of the tighter run.
+
+Gear at reltol 1e-3 damps the tank and reads it 0.2 % low, while
+trapezoidal integration at 2e-3 stays within 0.05 % of the tighter run. A
+larger step gains little, because every step of the trrandom source is a
+breakpoint after which ngspice restarts at a tenth of its last step. That
+restart made a fifth of all time points, so the start current is stopped at
+60 ns. Device evaluation is over 90 % of the CPU.
+
+1.2 Measured CPU
+----------------
+
+The benches ran at the chosen settings on the drawn core's extraction with
+its parallel fingers merged, as the configuration simulates it. The figures
+and CPU times are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 24 16 10 12 12
+
+   * - Bench
+     - Corner
+     - Decisions
+     - Tank in first window
+     - Glitches
+     - CPU
+     - Budget
+   * - first
+     - tt
+     - right at 0.328 us
+     - 1941.2 MHz
+     - 0
+     - 2.3 min
+     - 5 min
+   * - first
+     - slow
+     - right at 0.329 us
+     - 1876.5 MHz
+     - 0
+     - 2.0 min
+     - 5 min
+   * - first
+     - fast
+     - right at 0.329 us
+     - 2021.6 MHz
+     - 0
+     - 2.2 min
+     - 5 min
+   * - search
+     - tt
+     - 1 0 1 1 0, 5 of 5
+     - 1942.2 MHz
+     - 0
+     - 4.9 min
+     - 12 min
+
+Magic's own extraction lists every finger as a device, 418 transistors in
+the core against 49 after merging. On it, with the start current left
+running, first took 8.7 min at typical against 2.2 min on the schematic.
+The same first deck at the first cut's settings took 6.9 min on the design
+machine and 11 to 13 min on the CI machine, so CI times are expected near
+1.7 times those above.
