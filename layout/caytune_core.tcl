@@ -78,8 +78,9 @@ set MBS   [netsize caytune_varactor MBS]    ;# divider switch
 set MIPV  [netsize caytune_varactor MIP]    ;# enable inverter
 set MINV  [netsize caytune_varactor MIN]
 set CF    [capsize caytune_bank CF1]        ;# fixed MIM (CF2 the same)
-set CU    [capsize caytune_bank CP0]        ;# unit MIM of the bank
+set CU    [capsize caytune_bank CP0]        ;# unit MIM of the bank, bit 0 the largest
 for {set k 0} {$k < 5} {incr k} {
+    set CUB($k) [capsize caytune_bank CP$k]
     set MSW($k) [netsize caytune_bank MS$k]
     set MPB($k) [netsize caytune_bank MPP$k]
     set MNB($k) [netsize caytune_bank MNP$k]
@@ -664,7 +665,7 @@ foreach ar $arows {
         lassign $grp k c0 nc
         foreach side {-1 1} pn {p n} out {outp outn} {
             for {set c $c0} {$c < $c0 + $nc} {incr c} {
-                cap $cuw $cul [expr {$side * (2.0 + ($c + 0.5) * $CP)}] $y
+                cap {*}$CUB($k) [expr {$side * (2.0 + ($c + 0.5) * $CP)}] $y
             }
             # bottom plates of the group joined on Metal5
             set xa [expr {$side * (2.0 + ($c0 + 0.5) * $CP)}]
