@@ -12,7 +12,8 @@ Caytune design review
 The plan was reviewed before design work by working concrete cases through
 it. Each finding below gives its failing case, severity, fix and the test or
 run that covers it. DR-1 to DR-9 come from the first review, DR-10 to DR-13
-from a second reading of the logic's sequences.
+from a second reading of the logic's sequences, and DR-14 to DR-23 from the
+review of the first cut and of the revised plan.
 
 1.1 First review
 ----------------
@@ -110,3 +111,69 @@ the project's logic_cases row.
      - en falling at the write of the result can leave a mixed code marked valid.
      - The calibrated flag falls one div8 cycle before code and N are written and rises one cycle after.
      - Logic testbench case of an abort at the result write.
+
+1.4 Review of the first cut and the revised plan
+------------------------------------------------
+
+The findings of the review of the first cut, and of the revised plan that
+followed it, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 30 30 24
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-14
+     - high
+     - With the varactor gates at vss the C-V is steepest at 0.48 V, so a band tunes 0.28 to 0.88 step above 0.6 V and some N lock above 0.9 V.
+     - Varactor 20 um with its gates at vdd / 12 from a switched divider, and the search offset set with it from the measured tables (doc/failures.rst 1.9 and 1.10).
+     - bands.rule_misses (project row search_rule_misses) at every corner.
+   * - DR-15
+     - high
+     - A fixed 2.7 mA tail gives 0.26 V at code 31, ss, 1.08 V, 85 C and 1.10 V at code 0, ff, 1.32 V, -40 C.
+     - The tail follows the band: 2.4, 2.7, 3.2 and 3.7 mA for the four quarters of the code range (b3, b4 and both).
+     - wake at both temperature ends of every corner, startup with mismatch samples, make corners.
+   * - DR-16
+     - medium
+     - Power-down current 5.35 uA at fast, 3.14 uA of it the logic.
+     - Smaller logic (354 cells, 53 flip-flops, low-leakage cells) and foot switches under the tail mirror; table by block in doc/power_down.rst.
+     - sleep at fast.
+   * - DR-17
+     - high
+     - The first cut's CI run took 40 min and 203 core-minutes.
+     - Accuracy settings from recorded comparisons, wake at 110 ns with the prescaler's clock load, search at a 20 MHz bench reference, and the extracted core simulated with each device's fingers joined.
+     - time .ci/run on a clean clone, recorded in the README.
+   * - DR-18
+     - low
+     - buffer_loop copies the buffer's first stage, so a change to the cell is not seen by the bench.
+     - The copy is compared device by device with the netlisted cell.
+     - tests/test_buffer_loop_copy.py in make unit.
+   * - DR-19
+     - high
+     - A tail stepped on b4 alone moves the amplitude extremes to codes that wake never runs (code 16 at 1.18 to 1.28 V at fast and cold).
+     - Four current groups, and every code's amplitude judged.
+     - bands.amp_min and bands.amp_max (project rows) at every corner, wake at codes 0, 7, 8, 15, 16, 23, 24 and 31.
+   * - DR-20
+     - high
+     - One gate-bias level cannot centre the C-V on 0.6 V and keep Kvco under 150 MHz/V, and N/256 misses 5 to 63 values of N.
+     - Gate bias vdd / 12 with a smaller varactor, and an offset built from shifts chosen on the extracted tables; two varactor halves were tried and gave no more span per MHz/V.
+     - bands.rule_misses and bands.rule_margin_mhz at every corner, make corners.
+   * - DR-21
+     - medium
+     - The model's fit runs cannot give its start-up constant or its Kvco.
+     - Not built yet: the model bench, with its small-kick runs and Kvco comparison.
+     - Listed in signoff/pending.
+   * - DR-22
+     - medium
+     - The routed logic's decap cells leak 0.4 to 1.3 uA that the sleep deck never sees.
+     - Not built yet: the flow runs with no decap fill and fails on any decap cell.
+     - Listed in signoff/pending.
+   * - DR-23
+     - medium
+     - The CPU table does not close at 185 to 215 core-minutes.
+     - Every bench timed on the CI machine at its chosen settings, the driver fault aimed at a typical-only supply row, and a ceiling of 150 core-minutes.
+     - time .ci/run on a clean clone, recorded in the README with each bench's CPU.

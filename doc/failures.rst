@@ -95,3 +95,191 @@ With a 300 uA kick, code 31 reached only 0.27 V in the 13 ns bands run,
 against 0.50 V after 40 ns, and its frequency read 8 MHz low. The top codes
 have the least loop gain and grow slowly. A 4 mA kick starts the tank near
 its final amplitude, and code 31 then reads within 0.1 % of the 40 ns value.
+
+1.8 Amplitude spread over bands, process and temperature
+--------------------------------------------------------
+
+With one tail current for every code, no value fits 0.45 to 1.0 V. The
+inductor's loss grows as the band falls, and the switches lose more when hot,
+so the amplitude per mA at code 15 is 0.17 V at ss, 1.08 V, 85 C against
+0.41 V per mA at code 0 at ff, 1.32 V, -40 C. A first fix stepped a 2.4 mA
+base by b4 (0.8 mA) and by b3 within b4 (0.8 mA), as three groups. Code 15
+then reached 0.415 V at ss, 1.08 V, 85 C, while code 0 reached 0.974 V at ff,
+1.32 V, -40 C, a ratio that no single current for codes 0 to 15 can serve.
+The tail now has four finger sets: 24 fingers always, 3 on b3, 8 on b4 and 2
+more on b3 with b4, which gives 2.4, 2.7, 3.2 and 3.7 mA for the four quarters
+of the code range. The figures below come from a scratch deck of the core with
+its buffer load, started by a 2 mA kick and read between 35 and 40 ns,
+reltol 1e-3, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Tail current
+     - ff, 1.32 V, -40 C, bcs
+     - ss, 1.08 V, 85 C, wcs
+   * - 0
+     - 2.4 mA
+     - 0.976 V
+     - 0.681 V
+   * - 7
+     - 2.4 mA
+     - 0.852 V
+     - 0.542 V
+   * - 8
+     - 2.7 mA
+     - 0.940 V
+     - 0.606 V
+   * - 15
+     - 2.7 mA
+     - not run
+     - 0.495 V
+   * - 16
+     - 3.2 mA
+     - 0.974 V
+     - 0.599 V
+   * - 23
+     - 3.2 mA
+     - 0.882 V
+     - 0.497 V
+   * - 31
+     - 4.0 mA (three-group tail)
+     - 0.978 V
+     - 0.505 V
+
+The bands bench prints the least and largest amplitude over every code and
+tuning level. The four finger sets were later replaced by a current that
+steps at every fourth code (1.14).
+
+1.9 Kvco over its limit at slow after the tail change
+-----------------------------------------------------
+
+With the stepped tail, code 0 runs at 2.4 mA instead of 2.7 mA, and its
+smaller swing averages the varactor's C-V less. Kvco at code 0 at the slow
+corner rose to 152.8 MHz/V against the 150 MHz/V limit, in a scratch run of
+the bands deck on codes 0, 16 and 31 (reltol 1e-3, 5 ps, schematic). At the
+same time the fast corner tuned only 8 MHz from 0.6 to 0.9 V at code 16,
+because the varactor's threshold falls when hot, while the slow corner
+already had its steepest point near 0.6 V. The varactor is now 20 um wide
+(was 22 um) with its gates biased at vdd / 12 by a switched rppd divider in
+the varactor cell, which is open in power-down. Full bands tables of that
+variant with an ideal vdd / 12 source (reltol 1e-3, 5 ps, schematic) gave a
+Kvco of 66 to 141 MHz/V over the three corners and 15 to 24 MHz of tuning
+from 0.6 to 0.9 V at fast. Two varactor halves with gate biases 0.1 V apart
+(2 x 11 um at vdd / 24 and vdd / 8) gave 2.31 steps of span for 153 MHz/V at
+code 0, slow, against 2.20 steps for 141 MHz/V, so the split buys no span per
+unit of Kvco here and was not kept.
+
+1.10 Search rule margin under 5 MHz
+-----------------------------------
+
+The search keeps a bit while 4 x count > N - offset(N). For every N from 1900
+to 2100 the chosen band must hold N between 0.3 and 0.9 V with each count as
+it is and one high (rule_misses), and the least distance to a band edge is
+rule_margin_mhz, with a project limit of 5 MHz. The margin is bounded by half
+of (span - step) less the 4 MHz of one count, about 5 to 6 MHz at a span of
+2.2 steps, and the varactor's centre moves with temperature, so the slow
+(cold) and fast (hot) corners pull the best offset in opposite directions.
+The attempts are listed below, each on full bands tables of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Varactor and tail
+     - Offset
+     - Margin, tt / slow / fast
+   * - 1
+     - 22 um, gates at vss, 2.7 mA tail (bands bench, 8 ps, reltol 1e-4)
+     - N/128 + N/512
+     - 6.67 / 7.30 / 4.62 MHz
+   * - 2
+     - 22 um, gates at vss, stepped tail (scratch deck, 10 ps, reltol 1e-3, fast only)
+     - N/128 + N/512
+     - fast 1.49 MHz
+   * - 3
+     - 20 um, gates at vdd / 12, stepped tail (scratch deck, 5 ps, reltol 1e-3)
+     - N/256 + N/512
+     - 6.36 / 3.95 / 5.53 MHz
+   * - 3
+     - same tables
+     - 9 MHz
+     - 5.86 / 4.95 / 4.53 MHz
+
+On the tables of attempt 3 the best offset chosen separately for every N
+would give 6.53 MHz, but it jumps between 1 and 17 MHz from one N to the
+next, so no offset built from shifts follows it.
+
+1.11 Uneven bank steps on the extracted core
+--------------------------------------------
+
+On the first extraction of the drawn core, the bank's step per unit fell
+from 27.1 fF in the schematic to 18.7 fF for bit 0 and 25.1 fF for bit 4
+(tt, 0.6 V, from the bands table converted to tank capacitance), so the step
+from code 7 to 8 read 29.5 MHz against 16.2 MHz for code 0 to 1, and the least
+span fell to about 1.4 steps. The switch rows sat at the bottom of the core
+and the MIM arrays filled from bit 4, so bit 0's switch nodes carried wires
+of about 200 um to the top array row. That fixed load, in series with the
+unit MIM when the switch is off, costs a small bit most of its step. The
+bank's switch rows now sit right under the arrays with bit 0 nearest, and the
+arrays fill from bit 0. A scratch deck of codes 0, 1, 2, 4, 8 and 16 on the
+new extraction then gave 24.0, 24.2, 24.3, 24.9 and 25.1 fF per unit at tt
+(27.2 to 28.1 fF at slow).
+
+1.12 Power-down current
+-----------------------
+
+The sleep bench read 5.39 uA at fast against the 5 uA limit, 3.20 uA of it the
+logic and 1.48 uA the tail mirror, whose 40 fingers leak from src with their
+gate clamped at vss. The logic was cut to 354 cells and 53 flip-flops (binary
+state code with weight-2 codes for the states that write retained registers,
+one N register, the counter preset from the limit, single-drive cells without
+the leakiest types), and it reads 2.22 uA. Foot switches now open the mirror's
+sources in power-down (192 / 0.13 um under the tail fingers and 8 / 0.13 um
+under the reference, so both feet sit near 10 mV at the mirror ratio). The
+sleep bench then read 3.08 uA at fast (extracted core, sleep bench,
+`signoff sim` at the fast corner). doc/power_down.rst gives the table by
+block.
+
+1.13 Extracted core too slow to simulate
+----------------------------------------
+
+Magic extracts every finger as its own device, 421 MOS in the core against
+about 40 in the schematic, and a bands run on that netlist took about 19 s, or
+50 minutes a corner. The extraction is now simulated with each device's
+fingers joined as m copies of one finger (scripts/merge_fingers.py), which
+keeps every parasitic capacitor and the per-net junction areas. Joining them
+as ng fingers instead read 1.6 % high in frequency (core_top at tt, 2279.2
+against 2242.9 MHz), because the kit's model divides a given junction area by
+ng; in a two-finger check at 0.6 V the drain read 2.60 fF with ng = 2 against
+3.00 fF for the two fingers and for m = 2. With m copies core_top read 2243.4
+MHz, against 2242.9 MHz on the per-finger extraction.
+
+1.14 Frequency steps at the tail-current boundaries
+---------------------------------------------------
+
+On the extracted core with the four-set tail, the band step from code 15 to
+16 read 18.8 MHz at slow against 14.6 and 14.1 MHz on either side, and 7 to 8
+and 23 to 24 were also high, so the least span fell to 1.58 steps at slow
+(1.67 at tt, 1.60 at fast) against the limit of 2 (bands bench on the
+extraction, every corner). The current rose by up to 0.5 mA at those codes,
+the amplitude by about 15 %, and the varactor's large-signal capacitance
+moved with it. Away from those codes the span was about 2.1 steps, while Kvco
+peaked at 116.7 MHz/V, because the wiring's capacitance dilutes the varactor.
+The tail now steps by 0.2 mA at every fourth code (2, 4 and 8 fingers on b2,
+b3 and b4, 2.4 to 3.8 mA), the varactor is 24 um wide and the fixed caps are
+17.0 um.
+
+1.15 Large steps at the bank's major carries
+--------------------------------------------
+
+With the tail stepping evenly, the extracted band table still stepped 19.1
+MHz from code 15 to 16 at tt against 14.7 and 14.3 MHz beside it (31 % more,
+and the same at slow and fast), and 7 to 8 also stood out, so the least span
+read 1.85 steps. On the drawn core the units of bits 3 and 4 add 24.9 and
+25.1 fF each against 24.0 to 24.3 fF for bits 0 to 2 (codes 1, 2, 4, 8 and 16
+at 0.6 V, tt, scratch deck on the extraction), and a binary carry multiplies
+that error by up to 16. Bits 3 and 4 now have 6.2 and 6.18 um units, and the
+same deck gave 23.9 fF per unit for both, with 15.6 MHz from 7 to 8 and 13.2
+MHz from 15 to 16 at tt against an average step of 17.4 MHz.
