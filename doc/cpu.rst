@@ -119,6 +119,26 @@ reference, N = 185). The window holds code 10000 and the trial after it code
      - 1884.8 MHz
      - 0
      - 1.9 min
+   * - s_first_quiet20
+     - trap, 20 ps
+     - 2e-3
+     - to 60 ns
+     - 0.331 us
+     - 51
+     - 2009.5 MHz
+     - 1881.6 MHz
+     - 0
+     - 2.1 min
+   * - s_first_quiet5m
+     - trap, 10 ps
+     - 5e-3
+     - to 60 ns
+     - 0.329 us
+     - 50
+     - 2012.3 MHz
+     - 1884.6 MHz
+     - 0
+     - 1.9 min
 
 The tank in that window gives 50.35 counts, so 50 and 51 are both right. The
 count and the decision time, which ends on a div8 edge, follow the phase of
@@ -166,11 +186,14 @@ right. Where the trials agree, the chosen settings read the tank within
 1.3 MHz (0.07 %) of the tighter run.
 
 Gear at reltol 1e-3 damps the tank and reads it 0.2 % low, while
-trapezoidal integration at 2e-3 stays within 0.05 % of the tighter run. A
-larger step gains little, because every step of the trrandom source is a
-breakpoint after which ngspice restarts at a tenth of its last step. That
-restart made a fifth of all time points, so the start current is stopped at
-60 ns. Device evaluation is over 90 % of the CPU.
+trapezoidal integration at 2e-3 stays within 0.05 % of the tighter run.
+Every step of the trrandom source is a breakpoint after which ngspice
+restarts at a tenth of its last step. That restart made a fifth of all time
+points, so the start current is stopped at 60 ns. With it stopped, a 20 ps
+step rejects more steps than it saves and reads the tank 0.2 % low. Reltol
+5e-3 took 15 % fewer iterations but no less CPU, which is within the spread
+of CPU times on the shared machine, so 2e-3 is kept. Device evaluation is
+over 90 % of the CPU.
 
 1.2 Measured CPU
 ----------------
