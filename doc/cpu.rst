@@ -215,36 +215,37 @@ and CPU times are listed below.
      - Budget
    * - first
      - tt
-     - right at 0.328 us
-     - 1941.2 MHz
-     - 0
-     - 2.3 min
-     - 5 min
-   * - first
-     - slow
-     - right at 0.329 us
-     - 1876.5 MHz
+     - right at 0.331 us
+     - 1959.4 MHz
      - 0
      - 2.0 min
      - 5 min
    * - first
-     - fast
-     - right at 0.329 us
-     - 2021.6 MHz
+     - slow
+     - right at 0.330 us
+     - 1896.4 MHz
      - 0
-     - 2.2 min
+     - 1.7 min
+     - 5 min
+   * - first
+     - fast
+     - right at 0.331 us
+     - 2039.2 MHz
+     - 0
+     - 2.9 min
      - 5 min
    * - search
      - tt
-     - 1 0 1 1 0, 5 of 5
-     - 1942.2 MHz
+     - 1 1 0 0 0, 5 of 5
+     - 1960.6 MHz
      - 0
-     - 4.9 min
+     - 4.7 min
      - 12 min
 
-Magic's own extraction lists every finger as a device, 418 transistors in
-the core against 49 after merging. On it, with the start current left
-running, first took 8.7 min at typical against 2.2 min on the schematic.
-The same first deck at the first cut's settings took 6.9 min on the design
-machine and 11 to 13 min on the CI machine, so CI times are expected near
-1.7 times those above.
+Magic's own extraction lists every finger as a device, 471 transistors in
+the core against 49 after merging. On an earlier layout with 418, and with
+the start current left running, first took 8.7 min at typical against
+2.2 min on the schematic. The same first deck at the first cut's settings
+took 6.9 min on the design machine and 11 to 13 min on the CI machine, so
+CI times are expected near 1.7 times those above. That puts first at the
+fast corner close to its 5 min budget, which the CI run must confirm.
