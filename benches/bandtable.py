@@ -98,7 +98,7 @@ def kvco(table):
 
 def threshold(n):
     """The logic keeps a bit while 4 x count exceeds this."""
-    return n - n // 128 - n // 512
+    return n - n // 256 - n // 1024
 
 
 def search_codes(table, n, ref_mhz=REF_MHZ):

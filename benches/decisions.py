@@ -28,6 +28,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wrdata  # noqa: E402
+from bandtable import threshold as rule_threshold  # noqa: E402
 
 COLUMNS = ("ref", "div8", "code0", "code1", "code2", "code3", "code4", "hold", "en", "tank")
 
@@ -209,7 +210,7 @@ def judge(trace, n, vdd, settle=20e-9, span=60e-9):
         raise TraceError("fewer than three ref edges")
     period = (ref_edges[-1] - ref_edges[0]) / (len(ref_edges) - 1)
     check_reset(trace, enable[0], vdd)
-    threshold = n - n // 128 - n // 512
+    threshold = rule_threshold(n)
 
     decisions = []
     for when, after in decision_events(trace, enable[0], vdd):

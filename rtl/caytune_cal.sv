@@ -114,10 +114,10 @@ module caytune_cal (
     assign n_differs     = n != n_kept;
     assign search_needed = ~calibrated | pending | recal | n_differs;
 
-    // The offset N/128 + N/512 (about N/100) places the chosen band so that
-    // a count one off still leaves the target inside 0.3 to 0.9 V.
+    // The offset N/256 + N/1024 places the chosen band so that a count one
+    // off still leaves the target inside 0.3 to 0.9 V on the drawn core.
     // 4 x count > T is the same test as count > floor(T / 4).
-    assign limit = 10'((n_kept - (n_kept >> 7) - (n_kept >> 9)) >> 2);
+    assign limit = 10'((n_kept - (n_kept >> 8) - (n_kept >> 10)) >> 2);
 
     // The counter starts each window at 1023 - limit, so its bit 10 sets
     // when the count passes the limit. It stops there, which keeps the

@@ -84,12 +84,17 @@ def test_target_outside_every_band():
         figures_of(linear_text(top=2264.0, gain=10.0))
 
 
-# search rule: N = 2006 has threshold 1988, and code 17 decides bit 0
+# search rule: N = 1996 has threshold 1988, and code 17 decides bit 0
 
 def test_rule_known_pick():
     table = bandtable.parse(linear_text())
-    assert bandtable.search_codes(table, 2000) == {17}
-    assert bandtable.rule(table, [2000]) == (0, pytest.approx(12))
+    assert bandtable.search_codes(table, 2000) == {16}
+    assert bandtable.rule(table, [2000]) == (0, pytest.approx(20))
+
+
+@pytest.mark.parametrize("n, expected", [(2000, 1992), (1032, 1027), (1023, 1020), (185, 185)])
+def test_threshold_offset(n, expected):
+    assert bandtable.threshold(n) == expected
 
 
 @pytest.mark.parametrize("freq, codes", [(1992.5, {17}), (1987.5, {16}), (1988.0, {16, 17})])
@@ -98,18 +103,19 @@ def test_rule_at_the_threshold(freq, codes):
     # is kept only when the count is one high
     table = bandtable.parse(linear_text())
     table[17, 0.6] = freq
-    assert bandtable.search_codes(table, 2006) == codes
+    assert bandtable.search_codes(table, 1996) == codes
 
 
 def test_rule_counts_a_miss():
-    # code 17 tunes 1985 to 1991 MHz, so 2000 lies 9 MHz above its band
+    # code 16 tunes 2001 to 2007 MHz, so 2000 lies 1 MHz below its band
     table = bandtable.parse(linear_text(gain=10.0))
-    assert bandtable.rule(table, [2000]) == (1, pytest.approx(-9))
+    assert bandtable.rule(table, [2000]) == (1, pytest.approx(-1))
 
 
 def test_rule_over_the_range():
+    # bands 6 MHz wide every 16 MHz hold at most 7 of every 16 values of N
     misses, margin = bandtable.rule(bandtable.parse(linear_text(gain=10.0)))
-    assert misses > 150
+    assert misses >= 201 * 9 // 16
     assert margin < 0
 
 

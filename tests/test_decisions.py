@@ -92,25 +92,25 @@ def test_short_first_window(tmp_path, capsys):
 
 
 def test_threshold_at_large_n(tmp_path, capsys):
-    # count 48: 192 > 2000 - 18 fails, so a kept bit is wrong at N = 2000
+    # count 48: 192 > 2000 - 8 fails, so a kept bit is wrong at N = 2000
     assert run(tmp_path, synthetic(KEPT), n=2000) == 0
     assert figures(capsys)["decision_right"] == 0
 
 
-# 2.56 GHz counts 64, and 256 > N - N/128 - N/512 holds for N = 257
-# (threshold 255) but not for N = 259 (threshold 257); N - N/256 would
-# reject 257
+# 2.56 GHz counts 64, and 256 > N - N/256 - N/1024 holds for N = 256
+# (threshold 255) but not for N = 257 (threshold 256); N - N/128 - N/512
+# would keep it at 257
 
 FAST_KEPT = [(0, 16, 2.56e9), (415e-9, 24, 2.50e9)]
 
 
 def test_threshold_offset_keeps_bit(tmp_path, capsys):
-    assert run(tmp_path, synthetic(FAST_KEPT), n=257) == 0
+    assert run(tmp_path, synthetic(FAST_KEPT), n=256) == 0
     assert figures(capsys)["decision_right"] == 1
 
 
 def test_threshold_offset_drops_bit(tmp_path, capsys):
-    assert run(tmp_path, synthetic(FAST_KEPT), n=259) == 0
+    assert run(tmp_path, synthetic(FAST_KEPT), n=257) == 0
     assert figures(capsys)["decision_right"] == 0
 
 

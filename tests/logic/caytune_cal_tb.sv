@@ -224,7 +224,7 @@ module caytune_cal_tb;
     endfunction
 
     function automatic int threshold_of(input int target);
-        return target - target / 128 - target / 512;
+        return target - target / 256 - target / 1024;
     endfunction
 
     function automatic int limit_of(input int target);
@@ -359,7 +359,7 @@ module caytune_cal_tb;
         check({name, " hold high and done low while searching"},
               search_slips == 0 && hold_rises <= 1,
               $sformatf("%0d slips", search_slips));
-        check({name, " decisions follow 4 x count > N - N/128 - N/512"},
+        check({name, " decisions follow 4 x count > N - N/256 - N/1024"},
               windows == 5 && decisions_right(target, 0, 4), $sformatf("%0d windows", windows));
     endtask
 
@@ -446,17 +446,17 @@ module caytune_cal_tb;
         sleep();
 
         // Bands near the decision point
-        search("band 14 kept near its threshold N=2052", 2052, 1000.0);
+        search("band 13 kept near its threshold N=2052", 2052, 1000.0);
         sleep();
-        search("band 13 kept near its threshold N=2068", 2068, 1000.0);
+        search("band 13 dropped near its threshold N=2068", 2068, 1000.0);
         sleep();
 
         // Retained code
-        quick_wake("second wake with the same n", 13);
+        quick_wake("second wake with the same n", 12);
         en = 1'b0;
         #1;
         check("en low drops done and keeps the code", done === 1'b0 && hold === 1'b0
-              && code === 5'd13, $sformatf("code=%0d hold=%b done=%b", code, hold, done));
+              && code === 5'd12, $sformatf("code=%0d hold=%b done=%b", code, hold, done));
         #300;
 
         // recal
@@ -464,7 +464,7 @@ module caytune_cal_tb;
         search("recal", 2068, 1000.0);
         recal = 1'b0;
         sleep();
-        quick_wake("wake after recal", 13);
+        quick_wake("wake after recal", 12);
         sleep();
 
         // rst_n clears a calibration without a clock
@@ -513,13 +513,13 @@ module caytune_cal_tb;
         en    = 1'b0;
         recal = 1'b0;
         #300;
-        check("aborted recal keeps the retained code", code === 5'd17 && hold === 1'b1
+        check("aborted recal keeps the retained code", code === 5'd16 && hold === 1'b1
               && done === 1'b0, $sformatf("code=%0d hold=%b done=%b", code, hold, done));
         search("aborted recal searches again", 2000, 1000.0);
         check("repeat after abort restarts from 10000", windows > 0 && window_code[0] == 16,
               $sformatf("first trial %b", 5'(window_code[0])));
         sleep();
-        quick_wake("stored N intact after aborted recal", 17);
+        quick_wake("stored N intact after aborted recal", 16);
         sleep();
 
         // en rises while ref is high
@@ -600,11 +600,11 @@ module caytune_cal_tb;
         abort_at_edge(1'b1, 0.05, finished);
         #1;
         check("abort after the seal edge keeps the result",
-              finished && dut.calibrated === 1'b1 && done === 1'b0 && code === 5'd14,
+              finished && dut.calibrated === 1'b1 && done === 1'b0 && code === 5'd13,
               $sformatf("seal state seen=%b calibrated=%b code=%0d", finished, dut.calibrated,
                         code));
         #300;
-        quick_wake("wake after abort past the seal edge", 14);
+        quick_wake("wake after abort past the seal edge", 13);
         sleep();
 
         // rst_n released while en is high and div8 runs
