@@ -206,10 +206,17 @@ The attempts are listed below, each on full bands tables of the schematic.
      - same tables
      - 9 MHz
      - 5.86 / 4.95 / 4.53 MHz
+   * - 4
+     - 24 um at vdd / 12, tail stepping 0.2 mA every fourth code, trimmed bank (bands bench on the extraction, 5 ps, reltol 1e-3)
+     - N/256 + N/1024
+     - 7.01 / 4.80 / 4.13 MHz
 
 On the tables of attempt 3 the best offset chosen separately for every N
 would give 6.53 MHz, but it jumps between 1 and 17 MHz from one N to the
-next, so no offset built from shifts follows it.
+next, so no offset built from shifts follows it. On the tables of attempt 4,
+N/128 + N/512 misses 9, 28 and 6 values of N, and a constant 8 MHz gives the
+same margins as N/256 + N/1024, which misses none. The row stays open with
+the figure of attempt 4.
 
 1.11 Uneven bank steps on the extracted core
 --------------------------------------------
