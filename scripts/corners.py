@@ -102,8 +102,7 @@ def misses(bench, figures, bounds):
 
 def run(bench, point, temperature):
     out = f"build/corners/{bench}_{point}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", point, "--schematic",
-               "-j", "1", "--out", out]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", point, "-j", "1", "--out", out]
     if bench == "wake":
         command += ["--at", f"temp={temperature}"]
     if bench == "startup":
@@ -111,10 +110,15 @@ def run(bench, point, temperature):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(ROOT, out + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim also exits non-zero when a row is missed, so a run that
+    # printed its figures is judged by them
+    try:
+        return parse_summary(result.stdout, bench, point), result.returncode
+    except RunError:
+        if result.returncode == 0:
+            raise
         tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-        raise RunError(f"signoff sim exit {result.returncode}: {tail[0]}")
-    return parse_summary(result.stdout, bench, point)
+        raise RunError(f"signoff sim exit {result.returncode}: {tail[0]}") from None
 
 
 def record(jobs):
@@ -130,8 +134,10 @@ def record(jobs):
         for future in concurrent.futures.as_completed(futures):
             bench, point = futures[future]
             try:
-                figures = future.result()
+                figures, code = future.result()
                 missed = misses(bench, figures, bounds)
+                if not missed and code != 0:
+                    missed = [f"signoff sim exit {code} with every figure within its limits"]
                 status = "; ".join(missed) if missed else "met"
             except (RunError, OSError) as error:
                 figures, status = {}, f"failed: {error}"
@@ -151,9 +157,10 @@ def write(rows, path):
         "",
         "The table below holds every figure of the bands, wake and first benches",
         "over the corner grid, and the start-up mismatch run at typical. Each run is",
-        "`signoff sim` of that bench at that point on the schematic, and a figure",
-        "given as a range is the least and greatest over the codes or samples of the",
-        "run. The status names every figure outside its sign-off limit.",
+        "`signoff sim` of that bench at that point, with the core as its extraction",
+        "and the other blocks as schematics, and a figure given as a range is the",
+        "least and greatest over the codes or samples of the run. The status names",
+        "every figure outside its sign-off limit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
