@@ -216,30 +216,30 @@ and CPU times are listed below.
    * - first
      - tt
      - right at 0.331 us
-     - 1959.4 MHz
+     - 1953.2 MHz
      - 0
-     - 2.0 min
+     - 2.4 min
      - 5 min
    * - first
      - slow
-     - right at 0.330 us
-     - 1896.4 MHz
+     - right at 0.331 us
+     - 1890.3 MHz
      - 0
-     - 1.7 min
+     - 2.1 min
      - 5 min
    * - first
      - fast
-     - right at 0.331 us
-     - 2039.2 MHz
+     - right at 0.328 us
+     - 2033.0 MHz
      - 0
-     - 2.9 min
+     - 3.1 min
      - 5 min
    * - search
      - tt
      - 1 1 0 0 0, 5 of 5
-     - 1960.6 MHz
+     - 1954.4 MHz
      - 0
-     - 4.7 min
+     - 5.5 min
      - 12 min
 
 Magic's own extraction lists every finger as a device, 471 transistors in
@@ -248,4 +248,4 @@ the start current left running, first took 8.7 min at typical against
 2.2 min on the schematic. The same first deck at the first cut's settings
 took 6.9 min on the design machine and 11 to 13 min on the CI machine, so
 CI times are expected near 1.7 times those above. That puts first at the
-fast corner close to its 5 min budget, which the CI run must confirm.
+fast corner at or just over its 5 min budget, which the CI run must confirm.
