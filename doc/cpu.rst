@@ -45,12 +45,12 @@ bank switch (div8_glitches). The two benches are listed below.
      - decisions_right, div8_glitches
 
 At a 20 MHz reference one count is 80 MHz, about five band steps, and the
-offset of the rule is zero below N = 128, so the search keeps a bit while
-4 x count > 94. The first two trials lie clear of that threshold and the last
-three within one count of it, so the search keeps and drops bits and the
-path that it takes depends on where the div8 edges fall in each window. The
-run allows one missed reference edge at the start and still covers the last
-decision and the fall of hold.
+offset of the rule is zero at this N, so the search keeps a bit while
+4 x count > 94 (1.88 GHz). The trials lie within about a count of that
+threshold, so the search keeps and drops bits, and the path that it takes
+depends on where the div8 edges fall in each window. The run allows one
+missed reference edge at the start and still covers the last decision and
+the fall of hold.
 
 1.1 Accuracy settings
 ---------------------
