@@ -290,3 +290,16 @@ at 0.6 V, tt, scratch deck on the extraction), and a binary carry multiplies
 that error by up to 16. Bits 3 and 4 now have 6.2 and 6.18 um units, and the
 same deck gave 23.9 fF per unit for both, with 15.6 MHz from 7 to 8 and 13.2
 MHz from 15 to 16 at tt against an average step of 17.4 MHz.
+
+1.16 Logic timing and state encoding
+------------------------------------
+
+With the offset N/128 + N/512 the subtractor that fed the limit register
+missed setup by 0.048 ns at 320 MHz on the slow Liberty corner (OpenSTA on
+the Yosys netlist). The limit register was removed: the counter is preset to
+1023 - limit at each window and its top bit marks the limit passed, which gave
++0.110 ns at slow. The binary state code that replaced the one-hot one was
+turned back into eleven one-hot flip-flops by Yosys's FSM pass, and 46 checks
+of the gate-level run then failed because their probes read the state code.
+The state register now carries fsm_encoding "none", and every check passes
+(355 of 355 in tests/logic/run.sh).
