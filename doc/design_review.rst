@@ -130,12 +130,12 @@ followed it, are listed below.
    * - DR-14
      - high
      - With the varactor gates at vss the C-V is steepest at 0.48 V, so a band tunes 0.28 to 0.88 step above 0.6 V and some N lock above 0.9 V.
-     - Varactor 20 um with its gates at vdd / 12 from a switched divider, and the search offset set with it from the measured tables (doc/failures.rst 1.9 and 1.10).
+     - Varactor 24 um with its gates at vdd / 12 from a switched divider, and the search offset N/256 + N/1024 set with it from the extracted tables (doc/failures.rst 1.9, 1.10 and 1.14).
      - bands.rule_misses (project row search_rule_misses) at every corner.
    * - DR-15
      - high
      - A fixed 2.7 mA tail gives 0.26 V at code 31, ss, 1.08 V, 85 C and 1.10 V at code 0, ff, 1.32 V, -40 C.
-     - The tail follows the band: 2.4, 2.7, 3.2 and 3.7 mA for the four quarters of the code range (b3, b4 and both).
+     - The tail follows the band: 2.4 mA at code 0, stepped by b2, b3 and b4 to 3.8 mA at code 31, 0.2 mA every fourth code.
      - wake at both temperature ends of every corner, startup with mismatch samples, make corners.
    * - DR-16
      - medium
@@ -155,12 +155,12 @@ followed it, are listed below.
    * - DR-19
      - high
      - A tail stepped on b4 alone moves the amplitude extremes to codes that wake never runs (code 16 at 1.18 to 1.28 V at fast and cold).
-     - Four current groups, and every code's amplitude judged.
-     - bands.amp_min and bands.amp_max (project rows) at every corner, wake at codes 0, 7, 8, 15, 16, 23, 24 and 31.
+     - A current step at every fourth code, and every code's amplitude judged.
+     - bands.amp_min and bands.amp_max (project rows) at every corner and tuning level, wake at codes 0, 3, 4, 15, 16, 27, 28 and 31.
    * - DR-20
      - high
      - One gate-bias level cannot centre the C-V on 0.6 V and keep Kvco under 150 MHz/V, and N/256 misses 5 to 63 values of N.
-     - Gate bias vdd / 12 with a smaller varactor, and an offset built from shifts chosen on the extracted tables; two varactor halves were tried and gave no more span per MHz/V.
+     - Gate bias vdd / 12, and an offset built from shifts chosen on the extracted tables; two varactor halves were tried and gave no more span per MHz/V. The search margin stays under its 5 MHz project limit at slow and fast (signoff/pending).
      - bands.rule_misses and bands.rule_margin_mhz at every corner, make corners.
    * - DR-21
      - medium
