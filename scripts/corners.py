@@ -22,7 +22,8 @@ OUTPUT = "doc/corners.rst"
 
 BENCHES = ("bands", "wake", "first")
 
-FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.eE+-]+?)(?:\.\.(-?[0-9.eE+-]+))?$")
+FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.eE+-]+?)(?:\.\.(-?[0-9.eE+-]+))?"
+                    r"(?:\(sigma [0-9.eE+-]+\))?$")
 
 
 class RunError(ValueError):
@@ -100,8 +101,11 @@ def misses(bench, figures, bounds):
 # Running
 # ----------------------------------------------------------------------------
 
-def run(bench, point, temperature):
+def run(bench, point, temperature, reuse=False):
     out = f"build/corners/{bench}_{point}"
+    if reuse:
+        with open(os.path.join(ROOT, out + ".log")) as handle:
+            return parse_summary(handle.read(), bench, point), 0
     command = ["signoff", "sim", CONFIG, bench, "--corner", point, "-j", "1", "--out", out]
     if bench == "wake":
         command += ["--at", f"temp={temperature}"]
@@ -121,7 +125,7 @@ def run(bench, point, temperature):
         raise RunError(f"signoff sim exit {result.returncode}: {tail[0]}") from None
 
 
-def record(jobs):
+def record(jobs, reuse=False):
     bounds = limits()
     grid = points()
     rows = []
@@ -129,8 +133,8 @@ def record(jobs):
         futures = {}
         for bench in BENCHES:
             for point in grid:
-                futures[pool.submit(run, bench, point[0], point[3])] = (bench, point)
-        futures[pool.submit(run, "startup", "tt", 27)] = ("startup", grid[0])
+                futures[pool.submit(run, bench, point[0], point[3], reuse)] = (bench, point)
+        futures[pool.submit(run, "startup", "tt", 27, reuse)] = ("startup", grid[0])
         for future in concurrent.futures.as_completed(futures):
             bench, point = futures[future]
             try:
@@ -182,8 +186,11 @@ def write(rows, path):
 
 
 def main(argv):
-    jobs = int(argv[1]) if len(argv) > 1 else 4
-    rows = record(jobs)
+    """corners.py [JOBS] [--reuse]: --reuse reads the logs of the last grid run."""
+    reuse = "--reuse" in argv
+    numbers = [word for word in argv[1:] if word != "--reuse"]
+    jobs = int(numbers[0]) if numbers else 4
+    rows = record(jobs, reuse)
     write(rows, OUTPUT)
     failed = sum(1 for row in rows if row[3] != "met")
     print(f"corners: {len(rows)} runs, {failed} not met, written to {OUTPUT}")

@@ -30,6 +30,13 @@ def test_summary_negative_and_exponent():
     assert figures["cover_high"] == (2281.0, 2281.0)
 
 
+def test_summary_of_mismatch_samples():
+    text = "startup tt mismatch: amp_v=0.7546..0.7807(sigma 0.00946), amp_settle_ns=22.51..25.15(sigma 1.09)\n"
+    figures = corners.parse_summary(text, "startup", "tt")
+    assert figures["amp_v"] == (pytest.approx(0.7546), pytest.approx(0.7807))
+    assert figures["amp_settle_ns"] == (pytest.approx(22.51), pytest.approx(25.15))
+
+
 def test_summary_two_lines_widen():
     text = "wake tt temp=-40: amp_v=0.9\nwake tt temp=85: amp_v=0.5\n"
     assert corners.parse_summary(text, "wake", "tt")["amp_v"] == (0.5, 0.9)
