@@ -249,3 +249,148 @@ the start current left running, first took 8.7 min at typical against
 took 6.9 min on the design machine and 11 to 13 min on the CI machine, so
 CI times are expected near 1.7 times those above. That puts first at the
 fast corner at or just over its 5 min budget, which the CI run must confirm.
+
+In the CI run of commit 930995e on a clean clone, each run folder took 2.3,
+1.9 and 2.5 min for first at tt, slow and fast, and 5.2 min for search, in
+wall time from its deck to its last log while the other runs shared the 8
+cores.
+
+2. Band table and wake-up benches
+=================================
+
+The bands bench reads frequency and amplitude of all 32 codes at five tuning
+levels, 160 runs from each run's operating point with a 4 mA kick, and the
+wake bench runs eight codes from enable at both temperature ends. Their
+settings were chosen from the runs below, all at typical on the schematic
+core of that day (scratch copies of the committed decks that differ only in
+their options).
+
+2.1 Bands
+---------
+
+The bands runs were compared on codes 0, 16 and 31 at the five levels (15
+runs each) against the committed settings of the first cut (gear, reltol
+1e-4, 8 ps largest step, 13 ns read from 6 ns), as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol, largest step, run
+     - Frequency against the tighter run
+     - Amplitude
+     - Kvco at 0.6 V
+     - CPU for 15 runs
+   * - tighter
+     - 1e-4, 8 ps, 13 ns
+     - reference
+     - reference
+     - reference
+     - 68 s
+   * - v1
+     - 1e-4, 10 ps, 10 ns
+     - -2.2 to -0.5 MHz
+     - -1.3 to -0.3 %
+     - +3.5 to +10.4 %
+     - 53 s
+   * - v2
+     - 1e-3, 10 ps, 13 ns
+     - -9.8 to -3.4 MHz
+     - -1.0 to -0.3 %
+     - -6.8 to -0.6 %
+     - 35 s
+   * - v3, chosen
+     - 1e-3, 5 ps, 10 ns
+     - +0.5 to +1.9 MHz
+     - -0.9 to +0.3 %
+     - -3.4 to +3.5 %
+     - 45 s
+   * - v4
+     - 3e-4, 10 ps, 10 ns
+     - -5.1 to -2.6 MHz
+     - -1.4 to -0.8 %
+     - -0.7 to +3.0 %
+     - 39 s
+
+The largest step sets the frequency error at reltol 1e-3, so the chosen run
+keeps 5 ps and saves its time on reltol and on the shorter run. On the
+extracted core the bench took 9.6 to 9.8 min a corner in the CI run, over its
+8 min budget (signoff/pending).
+
+2.2 Wake and start-up
+---------------------
+
+The wake runs were compared on codes 0 and 31 against the first cut's
+settings (gear, reltol 1e-4, 5 ps, the whole prescaler, 150 ns from enable),
+as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings
+     - Code 0: amplitude, settling (amplitude, frequency)
+     - Code 31: amplitude, settling
+     - CPU for two codes
+   * - tighter
+     - 1e-4, 5 ps, prescaler, 150 ns
+     - 0.839 V, 16.4 ns, 14.2 ns
+     - 0.731 V, 24.2 ns, 21.9 ns
+     - 136 s
+   * - e
+     - 1e-3, 20 ps, clock load, 110 ns
+     - 0.800 V, 16.6 ns, 14.3 ns
+     - 0.712 V, 24.4 ns, 21.5 ns
+     - 38 s
+   * - f, chosen
+     - 1e-3, 10 ps, clock load, 110 ns
+     - 0.828 V, 16.5 ns, 14.3 ns
+     - 0.726 V, 23.7 ns, 20.8 ns
+     - 44 s
+
+A 20 ps step reads the amplitude 4.6 % low, because the peak falls between
+time points. The chosen run is within 1.3 % in amplitude and 0.7 ns in
+settling. The prescaler is replaced by the clock load of its first stage
+(10 fF with 2 fF of wire), and the start-up bench uses the same chain. In the
+CI run wake took 3.5 to 4.5 min a run of eight codes on the extracted core,
+over its 2.5 min budget (signoff/pending), and each start-up sample 0.4 to
+0.5 min.
+
+3. Current benches
+==================
+
+The supply bench reads the active current and the frequency at code 0 and 0.3
+V through the bank drivers, and the sleep bench the power-down current by
+block. Their settings were chosen from the runs below at typical (supply) and
+fast (sleep), on the schematic core of that day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Settings
+     - Figures
+     - CPU
+   * - supply, tighter
+     - gear, 1e-4, 2.5 ps
+     - 3.781 mA, 2160.5 MHz
+     - 8.3 min
+   * - supply
+     - gear, 1e-3, 5 ps
+     - 3.776 mA, 2158.3 MHz
+     - 5.0 min
+   * - supply, chosen
+     - trap, 1e-3, 10 ps, read from 8 ns
+     - 3.778 mA, 2158.4 MHz
+     - 3.0 min
+   * - sleep, tighter
+     - gear, 1e-5, 0.2 ns
+     - 4.4144 uA
+     - 50 s
+   * - sleep, chosen
+     - gear, 1e-4, 1 ns
+     - 4.4143 uA
+     - 30 s
+
+In the CI run supply took 2.9 min and sleep 0.5 min, within their 4 min
+together.

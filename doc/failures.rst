@@ -303,3 +303,16 @@ turned back into eleven one-hot flip-flops by Yosys's FSM pass, and 46 checks
 of the gate-level run then failed because their probes read the state code.
 The state register now carries fsm_encoding "none", and every check passes
 (355 of 355 in tests/logic/run.sh).
+
+1.17 A missed div8 edge while the tank starts, slow and hot
+-----------------------------------------------------------
+
+In the corner grid (make corners, doc/corners.rst), first at ss, 1.08 V, 85 C
+counted one div8 glitch with wcs and with bcs passives: one half-period of
+7.2 tank cycles at 25 ns after enable, while the tank is still growing, 0.31
+us before the first bank switch. The buffer misses an edge while the swing is
+small, so the logic sees one long clock cycle before any count starts, and the
+decision was right in both runs. No runt was found at any point. The first
+count window opens about 100 ns later, so no figure is moved, but the project row
+asks for a clean div8 from the tank's first crossing, and the miss stays in
+signoff/pending. The three sign-off corners read 0.

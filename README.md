@@ -3,12 +3,18 @@
 Caytune is a 1.9 to 2.1 GHz LC VCO with self-calibrating coarse band selection
 for the integer-N synthesizer of a duty-cycled SG13G2 receiver. An NMOS
 cross-coupled pair on a centre-tapped 4 nH inductor is tuned by a five-bit
-binary-weighted cap_cmim bank and a pair of PMOS inversion-mode varactors. On
-the first wake after reset the calibration logic holds the tuning line at
-0.6 V and finds the band by a binary search: for each bit it counts divide-by-8
-cycles over two reference periods and keeps the bit while 4 x count exceeds
-N - floor(N/256). The code is retained through power-down, so a later wake
-with the same N starts in its band.
+binary-weighted cap_cmim bank and a pair of PMOS inversion-mode varactors,
+whose gates sit at vdd / 12 while the VCO runs. The tail current follows the
+band, from 2.4 mA at code 0 to 3.8 mA at code 31 in 0.2 mA steps every fourth
+code, because the tank's loss grows as the band falls. On the first wake after
+reset the calibration logic holds the tuning line at 0.6 V and finds the band
+by a binary search: for each bit it counts divide-by-8 cycles over two
+reference periods and keeps the bit while 4 x count exceeds
+N - floor(N/256) - floor(N/1024). The code is retained through power-down, so
+a later wake with the same N starts in its band.
+
+The tank core (pair, tail, bank and varactor) is drawn in Magic, and every
+bench simulates its capacitance-only extraction.
 
 ## 1. Block diagram
 
@@ -18,9 +24,9 @@ with the same N starts in its band.
         caytune_inductor  (4 nH differential, Q 10 at 2 GHz, lumped)
         outp  |______________|  outn
         +-----+--------------+-----+
-        |      caytune_core        |
+        |      caytune_core        |  drawn, layout/caytune_core.tcl
         |  pair   bank   varactor  |<-- vtune (0.3 .. 0.9 V)
-        |  tail <-- iref (100 uA)  |<-- b[4:0]
+        |  tail <-- iref (100 uA)  |<-- b[4:0], en
         +-----+--------------+-----+
               |              |
         caytune_buffer --> clk (full rate)
@@ -33,52 +39,90 @@ with the same N starts in its band.
 
 The leaf cells (caytune_pair, caytune_tail, caytune_bank, caytune_varactor,
 caytune_buffer, caytune_tspc) are xschem schematics in `xschem/`, netlisted at
-build time with the kit's xschemrc. The levels above them are SPICE in
-`spice/`, the logic is `rtl/caytune_cal.sv`, and the benches are ngspice decks
-in `benches/`.
+build time with the kit's xschemrc. The bank schematic is typed out by
+`xschem/caytune_bank.sh`. The levels above the cells are SPICE in `spice/`,
+the logic is `rtl/caytune_cal.sv`, and the benches are ngspice decks in
+`benches/`.
 
 ## 2. Results
 
 Every figure below comes from the CI run of `make test` on a clean clone
-(`signoff run signoff/caytune.toml`), simulated from the
-schematic netlists with the logic co-simulated or as its standard-cell
-netlist; no layout is extracted yet. Typical is tt, 1.2 V, 27 C; slow is ss,
-1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives.
+(`signoff run` of both configurations in the `.ci/run` of commit 930995e), on
+the extracted core with the buffer, prescaler and bank drivers as schematics
+and the logic co-simulated or as its standard-cell netlist.
+Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast
+is ff, 1.32 V, 85 C with bcs passives. The wake rows run every corner at -40
+and 85 C in place of its own temperature.
 
-| Row | Limit | tt | slow | fast | Status on the schematic |
-|---|---|---|---|---|---|
-| Coverage, lowest frequency | at most 1850 MHz | 1724 | 1650 | 1810 | met |
-| Coverage, highest frequency | at least 2150 MHz | 2281 | 2198 | 2371 | met |
-| Least band span | at least 2 steps | 2.16 | 2.18 | 2.04 | met |
-| Kvco at 0.6 V, least | at least 30 MHz/V | 55.7 | 81.3 | 38.8 | met |
-| Kvco at 0.6 V, largest | at most 150 MHz/V | 130.6 | 136.4 | 113.9 | met |
-| First decision, 10 MHz, N = 185 | at most 0.45 us | 0.328 | 0.329 | 0.331 | met |
-| First decision right | 1 | 1 | 1 | 1 | met |
-| Search decisions right (typical) | 5 | 5 | | | met |
-| Wake amplitude, codes 0 and 31 | 0.4 to 1.1 V | 0.503 to 0.943 | 0.373 to 0.776 | 0.625 to 1.078 | unmet at slow |
-| Wake amplitude settling | at most 100 ns | 31.4 | 42.3 | 29.5 | met |
-| Wake frequency settling | at most 100 ns | 20.9 | 16.9 | 25.1 | met |
-| Start-up amplitude, 10 mismatch samples | 0.4 to 1.1 V | 0.488 to 0.523 | | | met |
-| Start-up settling, 10 mismatch samples | at most 100 ns | 37.9 | | | met |
-| Active current | at most 10 mA | 4.33 | | | met |
-| Power-down current | at most 5 uA | | | 5.35 | unmet |
-| Buffer self-bias phase margin | at least 60 deg | 76.5 | 75.5 | 83.3 | met |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -122.4 | -122.1 | -122.5 | met |
-| Logic testbench failures (project row) | 0 | 0 | | | met |
+The results are listed below, each row's figure over its runs at each corner.
 
-The model, calibration, logic-bench and flow rows are not built yet, and the
-core is not drawn. These, and the two unmet rows, stand in
-`signoff/pending`. The search at typical ends at code 10101 (21), at
-1857.5 MHz for a 1850 MHz target.
+| Row | Limit | Unit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| coverage_low | at most 1850 | MHz | 1761 | 1687 | 1843 | met |
+| coverage_high | at least 2150 | MHz | 2259 | 2185 | 2340 | met |
+| band_span | at least 2 | steps | 2.305 | 2.229 | 2.348 | met |
+| kvco_low | at least 30 | MHz/V | 74.1 | 83.6 | 69.7 | met |
+| kvco_high | at most 150 | MHz/V | 124.7 | 134.4 | 123.5 | met |
+| first_decision_time | at most 0.45 | us | 0.3314 | 0.3309 | 0.3279 | met |
+| first_decision_right | at least 1 |  | 1 | 1 | 1 | met |
+| search_typical | at least 5 |  | 5 |  |  | met |
+| wake_amplitude | at least 0.4, at most 1.1 | V | 0.7476 to 0.8203 | 0.5291 to 0.7001 | 0.8712 to 0.9772 | met |
+| wake_amplitude_settle | at most 100 | ns | 15.77 to 31.2 | 18.92 to 51.12 | 13.12 to 21.32 | met |
+| wake_frequency_settle | at most 100 | ns | 13.51 to 27.79 | 16.12 to 35.11 | 11.82 to 19.15 | met |
+| startup_mismatch_amplitude | at least 0.4, at most 1.1 | V | 0.7546 to 0.7807 |  |  | met |
+| startup_mismatch_settle | at most 100 | ns | 22.51 to 25.15 |  |  | met |
+| current_active | at most 10 | mA | 3.884 |  |  | met |
+| current_sleep | at most 5 | uA |  |  | 3.151 | met |
+| buffer_stability | at least 60 | deg | 76.5 | 75.46 | 83.32 | met |
+| phase_noise | at most -110 | dBc/Hz | -123.9 | -123.6 | -123.7 | stretch row, Leeson estimate from .noise, met |
+| search_rule_misses | at most 0 |  | 0 | 0 | 0 | met |
+| search_rule_margin | at least 5 | MHz | 7.13 | 5.39 | 4.81 | unmet at fast, pending |
+| first_div8_clean | at most 0 |  | 0 | 0 | 0 | met |
+| search_div8_clean | at most 0 |  | 0 |  |  | met |
+| band_amplitude_low | at least 0.4 | V | 0.7662 | 0.5792 | 0.915 | met |
+| band_amplitude_high | at most 1.1 | V | 0.8968 | 0.7543 | 0.987 | met |
+| logic_cases | at most 0 |  | 0 |  |  | met |
+| driver_cover_high | at least 2150 | MHz | 2255 |  |  | met |
 
-## 3. Use
+The model, calibration, logic-bench and flow rows are not built yet. These,
+and the search rule margin, stand in `signoff/pending`.
 
-Two commands cover the work:
+## 3. Extracted against schematic
+
+The table below compares the bands bench at typical on the schematic
+(`signoff sim signoff/caytune.toml bands --corner tt --schematic`) with the
+same bench on the extraction in the CI run. Kvco at 0.3 and 0.9 V is the
+slope over the 0.25 V beside that level, and at 0.6 V over 0.55 to 0.65 V.
+
+The figures are listed below.
+
+| Code | vtune | Frequency, schematic | Frequency, extracted | Kvco, schematic | Kvco, extracted | Amplitude, schematic | Amplitude, extracted |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.3 V | 2416 MHz | 2259 MHz | 115 MHz/V | 82 MHz/V | 0.932 V | 0.897 V |
+| 0 | 0.6 V | 2379 MHz | 2233 MHz | 162 MHz/V | 125 MHz/V | 0.922 V | 0.885 V |
+| 0 | 0.9 V | 2344 MHz | 2208 MHz | 106 MHz/V | 74 MHz/V | 0.914 V | 0.878 V |
+| 31 | 0.3 V | 1823 MHz | 1788 MHz | 53 MHz/V | 44 MHz/V | 0.787 V | 0.781 V |
+| 31 | 0.6 V | 1806 MHz | 1773 MHz | 85 MHz/V | 74 MHz/V | 0.780 V | 0.771 V |
+| 31 | 0.9 V | 1790 MHz | 1761 MHz | 44 MHz/V | 35 MHz/V | 0.776 V | 0.766 V |
+
+Taken as tank capacitance at 0.6 V, the extraction adds 151 fF (13.5 %) at
+code 0 and 73 fF (3.8 %) at code 31. Most of it sits on outp and outn and on
+the bank's switch nodes in the off state, so the design is sized on the
+extraction: the fixed capacitors were cut from 18.2 to 17.1 um, the varactor
+was widened to 24 um, and the bank's upper bits were trimmed for even steps
+(`doc/failures.rst`, 1.11, 1.14 and 1.15). On the schematic alone Kvco at code
+0 reads 162 MHz/V, above the 150 MHz/V limit that the extracted core meets.
+
+## 4. Use
+
+The make targets are listed below.
 
 | Command | What it does |
 |---|---|
 | `make typ` | Builds from source and runs the whole circuit at typical: the first decision and the full search, each printing its figures |
 | `make test` | Builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make corners` | Runs bands, wake and first over the corner grid and the start-up mismatch run, and writes `doc/corners.rst` |
+| `make core` | Draws the core, runs the project's rule script, DRC, LVS and extraction, and prints the extracted band table and start-up |
 
 `signoff` is a sign-off tool that the project needs and does not contain; it
 is installed on the design machines. Its last line is the verdict, and only
@@ -87,19 +131,18 @@ stands in `signoff/pending`, which lists every row, cell and fault of the
 specification that is not met or not built yet. `.ci/run` installs what the
 tests use and calls `make test`.
 
-Other make targets of the specification (`corners`, `core`, `model`,
-`cal-sweep`) are not built yet and stop with an error.
+The targets `model` and `cal-sweep` are not built yet and stop with an error.
 
-## 4. Ports
+## 5. Ports
 
 The VCO's ports are listed below.
 
 | Port | Direction | Function |
 |---|---|---|
 | iref | in | 100 uA reference current, sunk into the tail mirror; opened in power-down |
-| en | in | Enable; low is power-down with the tail, buffer and prescaler off |
+| en | in | Enable; low is power-down with the tail, its foot switches, the varactor bias, buffer and prescaler off |
 | vtune | in | Tuning voltage, 0.3 to 0.9 V; frequency falls as vtune rises |
-| b0 to b4 | in | Bank code; a set bit adds capacitance |
+| b0 to b4 | in | Bank code; a set bit adds capacitance, and b2 to b4 also step the tail current |
 | outp, outn | inout | Tank nodes, brought out for test |
 | clk | out | Full-rate clock for the synthesizer's divider; low in power-down |
 | div8 | out | Divide-by-8 clock for the calibration logic; low in power-down |
@@ -119,53 +162,83 @@ The calibration logic's ports are listed below.
 | hold | out | Holds vtune at 0.6 V during a search |
 | done | out | The band is set |
 
-## 5. Verification
+## 6. Verification
 
-The sign-off configuration is `signoff/caytune.toml`, of kind models, which
-includes `signoff/caytune.limits.toml`, an exact copy of the locked limits.
-Every leaf cell is simulated as its schematic netlist, with junction areas from
-the kit and estimated wire loads, because the core is not drawn yet. The
-benches are plain ngspice decks, each run single-threaded with fixed seeds at
-the typical, slow and fast corners unless its row names fewer. The whole
+Two sign-off configurations are run. `signoff/caytune.toml`, of kind models,
+includes `signoff/caytune.limits.toml`, an exact copy of the locked limits,
+and lists caytune_core with its layout, so every row simulates the extracted
+core. `signoff/caytune_core.toml`, of kind analog, includes
+`signoff/caytune_core.limits.toml` and judges the core's DRC (the kit's
+KLayout deck), LVS (netgen), extraction and its own row, core_cover_high.
+`make layout` extracts the core with `signoff extract` and joins each
+device's fingers into m copies of one finger (`scripts/merge_fingers.py`),
+which keeps every parasitic capacitor and reads core_top within 0.02 % of the
+finger-by-finger extraction at about a quarter of its CPU. The project's own
+rule script, `scripts/layout_rules.py`, measures LU.b and the wide-metal
+spacing rules on the GDS.
+
+The benches are plain ngspice decks, each run single-threaded with fixed seeds
+at the typical, slow and fast corners unless its row names fewer. The whole
 circuit runs with the logic co-simulated through d_cosim (Verilator), and the
 current benches hold the logic as its Yosys netlist of sg13g2 standard cells.
+The benches are listed below with their budget from the plan and the CPU time
+of each run in the CI run, with the other runs sharing the machine.
 
-The benches are listed below with the CPU time of one run on one core.
-Times are wall times of `signoff sim` runs of the committed benches at each
-corner, made while other runs shared the machine.
+The benches are listed below.
 
 | Bench | Runs | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| bands | Core with buffer load, 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 13 ns each from its own operating point and a 4 mA kick | 10 min | 9.9 min | 8.0 min | 11.1 min |
-| first | Whole circuit, 10 MHz reference, N = 185, 430 ns | 6 min | 6.6 min | 4.9 min | 6.7 min |
-| search | Whole circuit, full five-bit search, 1.58 us | 20 min | 21.7 min | | |
-| wake | VCO with its drivers, codes 0 and 31, 200 ns from enable | 4 min | 3.7 min | 3.1 min | 4.1 min |
-| startup | Same at code 31, 10 mismatch samples | 20 min in all | 16.5 min in all | | |
-| supply | VCO, bank drivers and logic netlist at code 0, 0.3 V, 13 ns | 3 min for four benches | 8.1 min | | |
-| sleep | Same in power-down, 40 ns after reset | | | | 0.9 min |
-| buffer_loop | Loop gain of the buffer's first stage, .ac | | under 1 s | under 1 s | under 1 s |
-| noise | .noise at the core's bias point, Leeson estimate | | 6 s | 6 s | 6 s |
-| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | | 2.0 min | | |
+| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 8 min a corner | 9.8 min | 9.6 min | 9.7 min |
+| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 5 min a corner | 2.3 min | 1.9 min | 2.5 min |
+| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 12 min | 5.2 min | | |
+| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 2.5 min a run | 3.7 and 3.9 min | 3.6 and 3.5 min | 4.5 and 4.1 min |
+| startup | Same chain at code 31, 10 mismatch samples | 1.5 min a sample | 0.4 to 0.5 min a sample | | |
+| supply and sleep | VCO, bank drivers and logic netlist, active at typical and in power-down at fast | 4 min together | 2.9 min | | 0.5 min |
+| buffer_loop, noise | .ac loop gain, .noise with a Leeson estimate | | under 0.2 min | under 0.2 min | under 0.2 min |
+| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 10 min with the flow | 1.4 min | | |
+| caytune_core | DRC, LVS, extraction and core_top | 10 min | 0.5 min in all | | |
+| faults | Supply bench with inverting drivers; LVS of the faulty layout | 25 min | 2.6 min and 0.1 min | | |
 
-The first, search and supply benches are over their budgets, and so is wake
-at fast by 0.1 min. This is listed in `signoff/pending`. The decision and
-settling figures come from Python scripts in `benches/` with unit tests in
-`tests/` (known answers, worst-of orders and refused inputs). The buffer_loop
-bench repeats the buffer's first stage with the cell's own devices, because
-the self-bias loop closes inside the cell, so it must follow any change of
-that schematic. The buffer's and the prescaler's own benches,
-`benches/buffer_edges.sp` and `benches/prescaler_toggle.sp`, are run by hand
-and are not part of the sign-off configuration.
+The times are the wall time of each run folder of that CI run, from its deck to
+its last log, while the other runs shared the 8 cores; signoff reports no CPU
+time for each run. bands and wake are over their own budgets by 1.7 and up to
+2 min a run. They take that from the unused budgets of first and search, and
+the whole run stays at 79 of the 150 core-minutes (signoff/pending).
 
-The whole CI run (`.ci/run`, with the build, the unit tests and
-`signoff run`) took 31 min 51 s of wall time and 104 min of user CPU time on
-8 cores; the search at typical is the longest single run.
+Each bench's accuracy settings come from a recorded comparison against a
+tighter run (`doc/cpu.rst`). The decision, settling, band-table and merge
+scripts have unit tests in `tests/` with known answers, worst-of orders and
+refused inputs, and `tests/test_buffer_loop_copy.py` compares the
+buffer_loop bench's copy of the buffer's first stage with the netlisted cell.
+The buffer's and the prescaler's own benches, `benches/buffer_edges.sp` and
+`benches/prescaler_toggle.sp`, are run by hand and are not part of the
+sign-off configuration.
 
-Where the specification and the design review are satisfied, and what is not
-built yet, is kept in `doc/design_review.rst`, `doc/failures.rst` and
+Two planted faults are run by `signoff run`: the bank drivers swapped for
+inverters (`tests/faults/bank_drivers_inverting.patch`), which the supply
+bench's frequency at code 0 and 0.3 V catches, and the varactor's gate
+resistor wired to the wrong gate in the layout script
+(`tests/faults/layout_wrong_net.patch`), which the core's LVS catches.
+
+`make corners` runs bands, wake and first at typical and at the eight points
+where ss or ff meets 1.08 or 1.32 V and -40 or 85 C (wcs passives with ss, bcs
+with ff), plus ss against bcs passives and ff against wcs passives, and the
+ten-sample start-up run. It writes every figure, failures too, to
+`doc/corners.rst`. The last grid run (`make corners
+CORNER_JOBS=6`, 34 min and 187 core-minutes) met every row except the search
+rule margin at five points (0.40 to 4.81 MHz, with no value of N missed) and
+one missed div8 edge during start-up at ss, 1.08 V, 85 C; both stand in
 `signoff/pending`.
 
-## 6. Tools
+The whole CI run (`.ci/run`, with the build, the unit tests and both
+`signoff run`s) took 14 min 11 s of wall time and 78.5 core-minutes of user CPU (`time .ci/run`) on a clean clone with 8 cores.
+
+Where the specification and the design review are satisfied, and what is not
+built yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
+`doc/power_down.rst`, `doc/cpu.rst` and `signoff/pending`.
+
+## 7. Tools
 
 The design uses the IHP SG13G2 kit under `PDK_ROOT`, ngspice with d_cosim,
-Verilator, Icarus Verilog, Yosys, OpenSTA, xschem and Python 3 with pytest.
+Verilator, Icarus Verilog, Yosys, OpenSTA, xschem, Magic, netgen, KLayout with
+its Python module, and Python 3 with pytest.
