@@ -10,8 +10,9 @@ Caytune power-down current
 ===================
 
 Power-down is entered when en is low. The tail opens its series switch in
-iref and clamps the mirror gate to vss, so the tank stops and both tank nodes
-settle at vdd through the inductor. The varactor's gate-bias divider is cut
+iref, clamps the mirror gate to vss and opens the foot switches under the
+mirror's sources, so the tank stops and both tank nodes settle at vdd through
+the inductor. The varactor's gate-bias divider is cut
 from vdd. The buffer's first-stage footer opens and a small clamp holds the
 stage-1 output at vdd, so clk is held low. Every TSPC stage of the prescaler
 forces its second node low and its output low, so div8 is low and the logic
@@ -56,8 +57,8 @@ The supply current in power-down is measured at the fast corner (ff, 1.32 V,
 5 uA with the logic retained. Each block of the VCO is fed from vdd through
 its own sense source in the sleep bench, and the figures are averages over
 30 to 40 ns of a transient that starts with the logic reset and en low. The
-table below gives the schematic-level result of the sleep bench at the fast
-corner.
+table below gives the sleep bench at the fast corner in the CI run of commit
+930995e, with the core as its extraction and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +67,12 @@ corner.
    * - Block
      - Current (uA)
      - Leakage path
-   * - Calibration logic (354 cells, 53 flip-flops)
-     - 2.222
-     - Every cell, 1.091 uA of it in the flip-flops
+   * - Calibration logic (358 cells, 53 flip-flops)
+     - 2.292
+     - Every cell, about 1.1 uA of it in the flip-flops
    * - Tail and reference switch
-     - 1.484
-     - Mirror output devices, fed from the tank through the pair (1.465), and the opened iref switch (0.018)
+     - 0.136
+     - Mirror output devices through the opened foot switches, fed from the tank through the pair, and the opened iref switch
    * - Bank switch bias, varactor bias switch and tail enable
      - 0.262
      - Core vdd pin, less the varactor wells
@@ -91,11 +92,13 @@ corner.
      - 0.049
      - Enable buffer and the load inverters on div8 and the logic outputs
    * - Total
-     - 4.429
+     - 3.151
      -
 
 Note that the current that leaks into the iref pin is counted with the tail,
-because on the chip it leaves the reference through the opened switch.
+because on the chip it leaves the reference through the opened switch. Before
+the foot switches the tail leaked 1.484 uA and the whole 4.429 uA (sleep
+bench at fast on the schematic core).
 
 3. Calibration logic
 ====================
@@ -109,7 +112,8 @@ An asynchronous abort only clears state bits, so it can never pass through
 another such state on its way to IDLE. The count window starts its counter
 at 1023 - limit, so the limit is computed from n_kept and never stored. The
 netlist closes timing at 320 MHz at the three Liberty corners with a 5%
-derate. Its slack is given below.
+derate. Its slack in the CI run (scripts/synth_cal.sh, OpenSTA on the Yosys
+netlist) is given below.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +123,11 @@ derate. Its slack is given below.
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow, 1.08 V, 125 C
-     - 0.110
+     - 0.306
      - 0.277
    * - typical, 1.20 V, 25 C
-     - 1.165
+     - 1.337
      - 0.176
    * - fast, 1.32 V, -40 C
-     - 1.828
+     - 1.948
      - 0.118
