@@ -36,7 +36,7 @@ def value(text):
 
 
 def merge(text):
-    """The netlist with parallel fingers joined, and the number joined."""
+    """The netlist with parallel fingers joined."""
     out = []
     groups = {}
     order = []
