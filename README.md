@@ -203,7 +203,7 @@ The times are the wall time of each run folder of that CI run, from its deck to
 its last log, while the other runs shared the 8 cores; signoff reports no CPU
 time for each run. bands and wake are over their own budgets by 1.7 and up to
 2 min a run. They take that from the unused budgets of first and search, and
-the whole run stays at 79 of the 150 core-minutes (signoff/pending).
+the whole run stays at 78.5 of the 150 core-minutes (signoff/pending).
 
 Each bench's accuracy settings come from a recorded comparison against a
 tighter run (`doc/cpu.rst`). The decision, settling, band-table and merge
