@@ -224,14 +224,18 @@ resistor wired to the wrong gate in the layout script
 where ss or ff meets 1.08 or 1.32 V and -40 or 85 C (wcs passives with ss, bcs
 with ff), plus ss against bcs passives and ff against wcs passives, and the
 ten-sample start-up run. It writes every figure, failures too, to
-`doc/corners.rst`. The last grid run (`make corners
-CORNER_JOBS=6`, 34 min and 187 core-minutes) met every row except the search
-rule margin at five points (0.40 to 4.81 MHz, with no value of N missed) and
-one missed div8 edge during start-up at ss, 1.08 V, 85 C; both stand in
+`doc/corners.rst`. The last grid run (`make corners CORNER_JOBS=6`, 34 min
+and 187 core-minutes) met every row except the search rule margin at five
+points (0.40 to 4.81 MHz, with no value of N missed) and one missed div8 edge
+during start-up at ss, 1.08 V, 85 C with either passive corner. Both stand in
 `signoff/pending`.
 
 The whole CI run (`.ci/run`, with the build, the unit tests and both
-`signoff run`s) took 14 min 11 s of wall time and 78.5 core-minutes of user CPU (`time .ci/run`) on a clean clone with 8 cores.
+`signoff run`s) took 14 min 11 s of wall time and 78.5 core-minutes of user
+CPU (`time .ci/run`) on a clean clone of commit 930995e with 8 cores. A
+second run on a clean clone of commit 245f306, which changed only documents
+and the pending list, took 14 min 40 s and 79.3 core-minutes and gave the
+same figures and verdicts.
 
 Where the specification and the design review are satisfied, and what is not
 built yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
