@@ -1,4 +1,4 @@
-* wake: wake-up with the code retained, edge codes of each tail step
+* wake: wake-up with the code retained, ends of the tail-current groups
 
 .include $ROOT/spice/caytune_core.spice
 .include $ROOT/spice/caytune_inductor.spice

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The prescaler is replaced by the clock load of its first stage: four gates,
 * 4.7 um wide in all, about 10 fF with their overlap. The divider itself does
-* not load the tank, and it doubles the run time.
+* not load the tank, and it added about a fifth to the run time.
 
 .include $ROOT/benches/lib/vco_drive.spice
 
