@@ -109,6 +109,7 @@ module caytune_cal (
     logic [9:0]  limit;
     logic [4:0]  probe;
     logic        above;
+    logic        saturated;
     logic [4:0]  trial_next;
 
     assign n_differs     = n != n_kept;
@@ -120,9 +121,11 @@ module caytune_cal (
     assign limit = 10'((n_kept - (n_kept >> 8) - (n_kept >> 10)) >> 2);
 
     // The counter starts each window at 1023 - limit, so its bit 10 sets
-    // when the count passes the limit. It stops there, which keeps the
-    // decision of a counter that would saturate.
-    assign above = count[10];
+    // when the count passes the limit and stays set while the low bits run
+    // on. All ones comes 1024 + limit cycles into a window, well beyond the
+    // 600 or so of a real one, so it marks a reference that stopped.
+    assign above     = count[10];
+    assign saturated = &count;
 
     // the trial bit under test is the lowest set bit of trial
     assign probe      = trial & (~trial + 5'd1);
@@ -143,6 +146,9 @@ module caytune_cal (
             done      <= 1'b0;
         end else begin
             n_moved <= n_differs;
+
+            // the counter waits at its preset outside a window
+            count <= (state == COUNT) ? count + 11'd1 : {1'b0, ~limit};
 
             // recal and n are asynchronous. One flop samples the decision
             // and every flop that acts on it reads that flop a cycle later.
@@ -175,7 +181,6 @@ module caytune_cal (
 
                 WAIT: begin
                     if (ref_edge && edges == 2'd1) begin
-                        count <= {1'b0, ~limit};
                         edges <= 2'd2;
                         state <= COUNT;
                     end else if (ref_edge) begin
@@ -183,9 +188,13 @@ module caytune_cal (
                     end
                 end
 
+                // A saturated count is no measurement, so the window
+                // starts again at the next reference edge.
                 COUNT: begin
-                    if (!count[10]) count <= count + 11'd1;
-                    if (ref_edge && edges == 2'd1) begin
+                    if (saturated) begin
+                        edges <= 2'd1;
+                        state <= WAIT;
+                    end else if (ref_edge && edges == 2'd1) begin
                         state <= DECIDE;
                     end else if (ref_edge) begin
                         edges <= edges - 2'd1;

@@ -6,6 +6,8 @@
 
 module caytune_cal_tb;
 
+    `include "bench_checks.svh"
+
     // ------------------------------------------------------------------------
     // Model constants
     // ------------------------------------------------------------------------
@@ -56,6 +58,7 @@ module caytune_cal_tb;
     // ------------------------------------------------------------------------
 
     real ref_period   = 1000.0;
+    bit  ref_stopped  = 1'b0;
     real vtune        = 0.6;
     real loop_voltage = 0.6;
 
@@ -81,7 +84,7 @@ module caytune_cal_tb;
         else               vtune = loop_voltage;
     end
 
-    always #(ref_period / 2.0) refclk = ~refclk;
+    always #(ref_period / 2.0) if (!ref_stopped) refclk = ~refclk;
 
     // ------------------------------------------------------------------------
     // Probes
@@ -112,6 +115,7 @@ module caytune_cal_tb;
     int  window_limit [WINDOW_LOG];
     int  window_code  [WINDOW_LOG];
     int  windows      = 0;
+    int  window_opens = 0;
     int  starts       = 0;
     int  hold_rises   = 0;
     int  search_slips = 0;
@@ -127,18 +131,19 @@ module caytune_cal_tb;
     real quiet_until  = 0.0;
     int  early_edges  = 0;
 
-    // The bench counts the div8 cycles of each window itself, saturating
-    // at 1023 as a 10-bit counter would. The logic's counter starts each
-    // window at 1023 - limit, which gives the limit that it used.
+    // The bench counts the div8 cycles of each window itself. The logic's
+    // counter starts each window at 1023 - limit, which gives the limit
+    // that it used.
     int window_cycles = 0;
 
     always @(posedge div8) begin
-        if (probe_count === 1'b1 && window_cycles < 1023) window_cycles++;
+        if (probe_count === 1'b1) window_cycles++;
     end
 
     // the counter settles in the same region as the state, so read later
     always @(posedge probe_count) begin
         window_cycles = 0;
+        window_opens++;
         #0.001;
         if (windows < WINDOW_LOG) begin
             window_start[windows] = $realtime - 0.001;
@@ -213,14 +218,12 @@ module caytune_cal_tb;
     endfunction
 
     function automatic int count_low(input int band, input real period);
-        automatic int low = $rtoi(ideal_count(band, period) - COUNT_MARGIN);
-        return low > 1023 ? 1023 : low;
+        return $rtoi(ideal_count(band, period) - COUNT_MARGIN);
     endfunction
 
     function automatic int count_high(input int band, input real period);
         automatic real cycles = ideal_count(band, period) + COUNT_MARGIN;
-        automatic int  high   = $rtoi(cycles) + ((cycles > $rtoi(cycles)) ? 1 : 0);
-        return high > 1023 ? 1023 : high;
+        return $rtoi(cycles) + ((cycles > $rtoi(cycles)) ? 1 : 0);
     endfunction
 
     function automatic int threshold_of(input int target);
@@ -250,32 +253,9 @@ module caytune_cal_tb;
         return allowed;
     endfunction
 
-    function automatic string code_list(input logic [31:0] allowed);
-        automatic string text = "";
-        for (int band = 0; band < 32; band++) begin
-            if (!allowed[band]) continue;
-            if (text.len() == 0) text = $sformatf("%0d", band);
-            else                 text = $sformatf("%s,%0d", text, band);
-        end
-        return text;
-    endfunction
-
     // ------------------------------------------------------------------------
-    // Checks and sequences
+    // Sequences
     // ------------------------------------------------------------------------
-
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s (%s)", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL %s (%s)", name, detail);
-        end
-    endtask
 
     task automatic reset_pulse();
         rst_n = 1'b0;
@@ -298,6 +278,7 @@ module caytune_cal_tb;
 
     task automatic wake();
         windows      = 0;
+        window_opens = 0;
         starts       = 0;
         hold_rises   = 0;
         search_slips = 0;
@@ -638,6 +619,34 @@ module caytune_cal_tb;
         end
         sleep();
 
+        // Reference stalled low inside the bit 3 window, long enough for
+        // the counter to saturate, then restarted
+        reset_pulse();
+        n       = 12'd2000;
+        allowed = expected_codes(2000, 1000.0);
+        set_reference(1000.0);
+        wake();
+        wait_windows(1, search_timeout());
+        for (int step = 0; step < 2000 && probe_count !== 1'b1; step++) #1;
+        #500;
+        @(negedge refclk);
+        ref_stopped = 1'b1;
+        #12000;
+        check("ref stalled: no result during the stall",
+              done === 1'b0 && hold === 1'b1 && search_slips == 0 && windows == 1,
+              $sformatf("done=%b hold=%b windows=%0d", done, hold, windows));
+        ref_stopped = 1'b0;
+        wait_done(search_timeout(), finished);
+        #1;
+        check("ref stalled: code after the restart", finished && allowed[code],
+              $sformatf("code=%0d expected {%s}", code, code_list(allowed)));
+        check("ref stalled: saturated window opened again", finished && windows == 5
+              && window_opens == 6 && decisions_right(2000, 0, 4),
+              $sformatf("%0d windows decided, %0d opened", windows, window_opens));
+        check("ref stalled: hold high and done low until the end", search_slips == 0,
+              $sformatf("%0d slips", search_slips));
+        sleep();
+
         // n outside 1900 to 2100
         search("n=1500 below the range", 1500, 1000.0);
         check("n=1500 saturates at 31", code === 5'd31, $sformatf("code=%0d", code));
@@ -650,9 +659,9 @@ module caytune_cal_tb;
         search("n=4095", 4095, 1000.0);
         sleep();
         recal = 1'b1;
-        search("n=4095 with a 250 kHz reference and a saturated counter", 4095, 4000.0);
+        search("n=4095 with a 250 kHz reference, counts past the limit", 4095, 4000.0);
         recal = 1'b0;
-        check("saturated counter keeps every bit", code === 5'd31, $sformatf("code=%0d", code));
+        check("bit 10 holds past the limit", code === 5'd31, $sformatf("code=%0d", code));
         sleep();
 
         // Unknown outputs

@@ -42,7 +42,7 @@ tally() {
 # ----------------------------------------------------------------------------
 
 mkdir -p "$out/rtl"
-if iverilog -g2012 -Wall -o "$out/rtl/caytune_cal_tb.vvp" -s caytune_cal_tb \
+if iverilog -g2012 -Wall -I "$root/tests/logic" -o "$out/rtl/caytune_cal_tb.vvp" -s caytune_cal_tb \
     "$root/tests/logic/caytune_cal_tb.sv" "$root/rtl/caytune_cal.sv" \
     "$root/rtl/caytune_cal_cosim.sv" >"$out/rtl/build.log" 2>&1; then
     vvp -n -N "$out/rtl/caytune_cal_tb.vvp" >"$out/rtl/bench.log" 2>&1
@@ -54,7 +54,7 @@ fi
 # Verilator holds no X or Z, so its run repeats the checks two-state
 mkdir -p "$out/verilator"
 if verilator --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
-    --top-module caytune_cal_tb -Mdir "$out/verilator/obj" \
+    -I"$root/tests/logic" --top-module caytune_cal_tb -Mdir "$out/verilator/obj" \
     "$root/tests/logic/caytune_cal_tb.sv" "$root/rtl/caytune_cal.sv" \
     "$root/rtl/caytune_cal_cosim.sv" >"$out/verilator/build.log" 2>&1; then
     "$out/verilator/obj/Vcaytune_cal_tb" >"$out/verilator/bench.log" 2>&1
@@ -100,7 +100,7 @@ grep ' = ' "$out/synth/synth.out"
 
 if [ -f "$out/synth/caytune_cal_cells.v" ]; then
     mkdir -p "$out/gate"
-    if iverilog -g2012 -DGATE -o "$out/gate/caytune_cal_tb.vvp" -s caytune_cal_tb \
+    if iverilog -g2012 -DGATE -I "$root/tests/logic" -o "$out/gate/caytune_cal_tb.vvp" -s caytune_cal_tb \
         "$root/tests/logic/caytune_cal_tb.sv" "$out/synth/caytune_cal_cells.v" \
         "$root/rtl/caytune_cal_cosim.sv" >"$out/gate/build.log" 2>&1; then
         vvp -n -N "$out/gate/caytune_cal_tb.vvp" >"$out/gate/bench.log" 2>&1
