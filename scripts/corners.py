@@ -185,12 +185,15 @@ def write(rows, path):
         handle.write("\n".join(lines) + "\n")
 
 
+def options(argv):
+    """(jobs, reuse) from [JOBS] [--reuse]."""
+    numbers = [word for word in argv[1:] if word != "--reuse"]
+    return (int(numbers[0]) if numbers else 4), "--reuse" in argv
+
+
 def main(argv):
     """corners.py [JOBS] [--reuse]: --reuse reads the logs of the last grid run."""
-    reuse = "--reuse" in argv
-    numbers = [word for word in argv[1:] if word != "--reuse"]
-    jobs = int(numbers[0]) if numbers else 4
-    rows = record(jobs, reuse)
+    rows = record(*options(argv))
     write(rows, OUTPUT)
     failed = sum(1 for row in rows if row[3] != "met")
     print(f"corners: {len(rows)} runs, {failed} not met, written to {OUTPUT}")
