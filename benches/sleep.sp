@@ -6,7 +6,7 @@
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/bankdrive.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/build/logic/caytune_cal.spice
+.include $ROOT/build/flow/caytune_cal.spice
 
 * ----------------------------------------------------------------------------
 * Supply, one sense source per block

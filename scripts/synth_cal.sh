@@ -23,15 +23,8 @@ done
 # ABC hangs when its temporary folder is not writable
 export TMPDIR=/tmp
 
-# The logic stays powered through power-down, so the mapping keeps to
-# single-drive cells and leaves out the multiplexer, and, or, xor, a21o,
-# a22oi and inverted-input cells. Averaged over their input states these leak
-# 4.6 to 10 nA each at ff, 1.32 V and 85 C, against 1.8 to 4 nA for the nand,
-# nor, a21oi and o21ai cells that replace them. xnor2 stays, because the
-# counter and the limit map worse without it.
-leaky_cells="sg13g2_mux2_1 sg13g2_mux4_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_and3_1
-    sg13g2_and4_1 sg13g2_a21o_1 sg13g2_nor2b_1 sg13g2_nand2b_1 sg13g2_or2_1 sg13g2_or3_1
-    sg13g2_a22oi_1 sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16"
+# single-drive, low-leakage cells only (the list gives the reason)
+leaky_cells=$(grep -v '^#' "$root/flow/dont_use.txt")
 dont_use=$(printf -- ' -dont_use %s' $leaky_cells)
 
 # ----------------------------------------------------------------------------
@@ -69,89 +62,8 @@ yosys -q -l "$out/cell_model.log" -p "read_liberty -ignore_miss_func $typical; \
 # SPICE subcircuit
 # ----------------------------------------------------------------------------
 
-python3 - "$out/caytune_cal.json" "$stdcell_spice" "$out/caytune_cal.spice" <<'PYTHON'
-import json
-import re
-import sys
-
-netlist_path, stdcell_path, spice_path = sys.argv[1:4]
-
-pin_order = {}
-with open(stdcell_path) as stdcell:
-    for line in stdcell:
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            pin_order[words[1]] = words[2:]
-
-module = json.load(open(netlist_path))["modules"]["caytune_cal"]
-
-port_order = ["ref", "div8", "rst_n", "en", "recal"]
-port_order += [f"n[{bit}]" for bit in range(12)]
-port_order += [f"code[{bit}]" for bit in range(5)]
-port_order += ["hold", "done"]
-
-def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("[", "").replace("]", ""))
-
-# ports first, then public wires, then numbered internal nets
-net_name = {}
-for port, info in module["ports"].items():
-    for index, bit in enumerate(info["bits"]):
-        label = port if len(info["bits"]) == 1 else f"{port}[{index}]"
-        net_name[bit] = spice_name(label)
-
-used = set(net_name.values()) | {"vdd", "vss"}
-for name, info in sorted(module["netnames"].items()):
-    if info.get("hide_name", 0):
-        continue
-    for index, bit in enumerate(info["bits"]):
-        if bit in net_name or not isinstance(bit, int):
-            continue
-        label = spice_name(name if len(info["bits"]) == 1 else f"{name}_{index}")
-        if label in used:
-            continue
-        net_name[bit] = label
-        used.add(label)
-
-def net(bit):
-    if bit not in net_name:
-        net_name[bit] = f"net{bit}"
-    return net_name[bit]
-
-missing = [port for port in port_order if spice_name(port) not in set(net_name.values())]
-if missing:
-    sys.exit(f"synth_cal.sh: ports missing from the netlist: {missing}")
-
-lines = [
-    "* caytune_cal on sg13g2 standard cells",
-    ".subckt caytune_cal " + " ".join(spice_name(port) for port in port_order) + " vdd vss",
-]
-floating = 0
-for index, (name, cell) in enumerate(sorted(module["cells"].items())):
-    kind = cell["type"]
-    if kind not in pin_order:
-        sys.exit(f"synth_cal.sh: {kind} is not a cell of {stdcell_path}")
-    nodes = []
-    for pin in pin_order[kind]:
-        if pin == "VDD":
-            nodes.append("vdd")
-        elif pin == "VSS":
-            nodes.append("vss")
-        elif pin in cell["connections"]:
-            bits = cell["connections"][pin]
-            if len(bits) != 1 or not isinstance(bits[0], int):
-                sys.exit(f"synth_cal.sh: {name} pin {pin} is tied to a constant")
-            nodes.append(net(bits[0]))
-        else:
-            floating += 1
-            nodes.append(f"open{floating}")
-    lines.append(f"x{index} " + " ".join(nodes) + f" {kind}")
-lines.append(".ends caytune_cal")
-
-with open(spice_path, "w") as spice:
-    spice.write("\n".join(lines) + "\n")
-print(f"synth_cal.sh: {len(module['cells'])} cells written to {spice_path}")
-PYTHON
+python3 "$root/scripts/netlist_spice.py" "$out/caytune_cal.json" "$stdcell_spice" \
+    "$out/caytune_cal.spice"
 
 # ----------------------------------------------------------------------------
 # Static timing, ideal clock and no wire load
