@@ -13,14 +13,17 @@ CELLS       := $(wildcard xschem/caytune_*.sch)
 NETLISTS    := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(CELLS))
 COSIM       := $(BUILD)/cosim/caytune_cal_cosim.so
 LOGIC       := $(BUILD)/logic/caytune_cal.spice
+FLOW        := $(BUILD)/flow/caytune_cal.spice
 CORNER_JOBS ?= 4
+MODEL_SIM   := $(BUILD)/model/Vcaytune_model_tb
+MODEL_SRC   := benches/model/model_tb.sv rtl/caytune_vco_model.sv rtl/caytune_cal.sv
 
 LAYOUT      := $(BUILD)/layout/caytune_core.gds
 CORE_SCH    := $(BUILD)/lvs/caytune_core.spice
 CORE_CELLS  := $(patsubst %,$(BUILD)/xschem/caytune_%.spice,pair tail bank varactor)
 CORE_PEX    := $(BUILD)/extracted/caytune_core_fingers.spice
 
-.PHONY: all build netlist cosim logic layout unit typ test corners core model cal-sweep clean
+.PHONY: all build netlist cosim logic flow layout model-bench unit typ test corners core model cal-sweep clean
 
 all: build
 
@@ -28,7 +31,7 @@ all: build
 # Build from source
 # ----------------------------------------------------------------------------
 
-build: netlist cosim logic layout
+build: netlist cosim logic flow layout model-bench
 
 netlist: $(NETLISTS)
 
@@ -42,8 +45,25 @@ $(COSIM): rtl/caytune_cal.sv rtl/caytune_cal_cosim.sv scripts/build_cosim.sh
 
 logic: $(LOGIC)
 
-$(LOGIC): rtl/caytune_cal.sv scripts/synth_cal.sh
+$(LOGIC): rtl/caytune_cal.sv scripts/synth_cal.sh scripts/netlist_spice.py flow/dont_use.txt
 	./scripts/synth_cal.sh $(BUILD)/logic
+
+# the logic placed and routed by the kit's stock OpenROAD flow; the supply and
+# sleep benches simulate its routed netlist
+flow: $(FLOW)
+
+$(FLOW): rtl/caytune_cal.sv $(wildcard flow/*) scripts/flow.sh scripts/netlist_spice.py
+	./scripts/flow.sh $(BUILD)/flow
+
+# the model bench's simulator: the VCO model driven by the logic's RTL
+model-bench: $(MODEL_SIM)
+
+$(MODEL_SIM): $(MODEL_SRC)
+	@mkdir -p $(BUILD)/model
+	verilator --binary --timing --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style \
+	    --top-module caytune_model_tb -Mdir $(BUILD)/model/obj -o ../Vcaytune_model_tb \
+	    $(MODEL_SRC) >$(BUILD)/model/build.log 2>&1 \
+	    || { cat $(BUILD)/model/build.log; exit 1; }
 
 # the tank core's layout (Magic, kit generators), its schematic for LVS and
 # its extraction with each device's fingers joined, which the benches simulate
@@ -90,12 +110,20 @@ test: unit
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# ----------------------------------------------------------------------------
-# Not built yet
-# ----------------------------------------------------------------------------
+# The model against the transistors at every corner. Each run's parameter
+# file is kept in model/, where the logic bench reads the typical one.
+model: build
+	status=0; signoff sim $(CONFIG) model --out $(BUILD)/model_runs -j 3 || status=$$?; \
+	for corner in tt slow fast; do \
+	  cp $(BUILD)/model_runs/spec/model/$$corner/caytune_vco_model.params \
+	     model/caytune_vco_model_$$corner.params || exit 1; \
+	done; \
+	cat $(BUILD)/model_runs/spec/table.md; exit $$status
 
-model cal-sweep:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# the model calibrated to every N at every corner and over the grid of make
+# corners; writes doc/cal_sweep.rst
+cal-sweep: build
+	$(PYTHON) scripts/cal_sweep.py $(CORNER_JOBS)
 
 clean:
 	rm -rf $(BUILD)
