@@ -394,3 +394,16 @@ fast (sleep), on the schematic core of that day.
 
 In the CI run supply took 2.9 min and sleep 0.5 min, within their 4 min
 together.
+
+4. Model bench
+==============
+
+The model bench's transistor runs take their settings from the benches that
+they repeat, and no tighter run of the model bench itself was made. The
+table runs are the bands bench's own (reltol 1e-3, 5 ps step, 10 ns from the
+operating point with a 4 mA kick, section 2.1), and the start-up runs use
+the wake bench's settings (reltol 1e-3, 10 ps step, section 2.2) over 90 ns.
+The model and the logic run in Verilator in about 2 s a corner. In the CI run
+of commit 45c4f23 the bench took 3.5 to 3.6 min a corner, within its 5 min.
+The routed logic in supply and sleep took 2.7 and 0.5 min, within their 4
+min together.

@@ -12,7 +12,7 @@ Caytune design review
 The plan was reviewed before design work by working concrete cases through
 it. Each finding below gives its failing case, severity, fix and the test or
 run that covers it. DR-1 to DR-9 come from the first review, DR-10 to DR-13
-from a second reading of the logic's sequences, and DR-14 to DR-23 from the
+from a second reading of the logic's sequences, and DR-14 to DR-24 from the
 review of the first cut and of the revised plan.
 
 1.1 First review
@@ -33,7 +33,7 @@ The first review's findings are listed below.
      - high
      - The rule 4 x count > N ends one band above the target and needs 21.5 MHz of tuning above 0.6 V at slow.
      - The bit is kept when 4 x count > N - floor(N/256).
-     - Logic testbench cases just above and just below a band. The model rows are not built yet.
+     - Logic testbench cases just above and just below a band, bands.rule_misses, and the model's calibration_in_band and calibration_sweep at every corner.
    * - DR-2
      - high
      - Code 0 amplitude of 1.17 to 1.20 V at fast.
@@ -43,7 +43,7 @@ The first review's findings are listed below.
      - high
      - Inverting bank drivers reverse the code unseen.
      - Non-inverting kit buffers. A decision is right only if the next trial moves the frequency the right way.
-     - first and search (direction check). The planted driver fault is not built yet.
+     - first and search (direction check), and the planted driver fault on supply's driver_cover_high.
    * - DR-4
      - high
      - Short tuning steps leave the varactor bias unsettled and Kvco reads 13 % high.
@@ -165,15 +165,20 @@ followed it, are listed below.
    * - DR-21
      - medium
      - The model's fit runs cannot give its start-up constant or its Kvco.
-     - Not built yet: the model bench, with its small-kick runs and Kvco comparison.
-     - Listed in signoff/pending.
+     - The model bench fits the varactor and each bit as monotone cubics through the five levels, and takes the envelope's time constant from codes 0 and 31 started by a 6 fC kick after en.
+     - model.kvco_error_pct (at most 10 %) and model.settle_error_pct (at most 20 %) at every corner, tests/test_vcofit.py with a synthetic tanh C-V and an envelope of known time constant.
    * - DR-22
      - medium
      - The routed logic's decap cells leak 0.4 to 1.3 uA that the sleep deck never sees.
-     - Not built yet: the flow runs with no decap fill and fails on any decap cell.
-     - Listed in signoff/pending.
+     - The flow's fill holds sg13g2_fill_1 and fill_2 only, and the routed netlist is written from the final database with the fill cells alone removed.
+     - flow.decap_cells (at most 0), and sleep at fast on the routed netlist.
    * - DR-23
      - medium
      - The CPU table does not close at 185 to 215 core-minutes.
      - Every bench timed on the CI machine at its chosen settings, the driver fault aimed at a typical-only supply row, and a ceiling of 150 core-minutes.
      - time .ci/run on a clean clone, recorded in the README with each bench's CPU.
+   * - DR-24
+     - medium
+     - With ref held low inside the bit-3 window at N = 2000, the saturated count kept the bit and the search ended at 11000 with done high.
+     - A count whose eleven bits are all set (1024 + limit cycles, more than twice a real window) is discarded, and that bit waits for the next ref edge and counts two periods again. recal is read as a level at the wake.
+     - Stall cases in the logic bench and in tests/logic/caytune_cal_tb.sv (logic_bench and logic_cases).

@@ -64,8 +64,10 @@ Attempt  Varactor (per side)       Kvco at 0.6 V, code 0   0.6 to 0.9 V, mid ban
 
 The budget asks for 1.1 band steps above 0.6 V, which attempt 2 misses. The
 span and Kvco rows are judged by the bands bench; the in-band calibration row
-needs the model, which is not built yet. The gate bias point is the lever
-that is left.
+needed the model, which was not built then. The gate bias point was the lever
+left, and with the gate bias at vdd / 12 and the offset of note 1.10 the model's
+calibration at N = 2000 now ends at 0.55 to 0.69 V (calibration_in_band, CI
+run of commit 45c4f23).
 
 1.5 Power-down current over its limit at fast
 ---------------------------------------------
@@ -316,3 +318,79 @@ decision was right in both runs. No runt was found at any point. The first
 count window opens about 100 ns later, so no figure is moved, but the project row
 asks for a clean div8 from the tank's first crossing, and the miss stays in
 signoff/pending. The three sign-off corners read 0.
+
+1.18 Model amplitude with one tank loss
+---------------------------------------
+
+The first amplitude law of the model, (2/pi) I Rp with Rp the inductor's
+loss at f in parallel with one fitted resistance, read the bands tables of
+the last corner-grid run (doc/corners.rst, extracted core) 5 % low to 16 %
+high at tt and up to 28 % high at ss, 1.08 V, -40 C. Letting a gain factor
+float gave 3 % but a negative resistance, which has no meaning in a tank. The
+loss that grows as the band falls is the bank's own: each set bit's switch
+loads the tank through its capacitors. The law now carries a loss for each
+bit, fitted by least squares to codes 0, 31 and the single bits at the five
+levels, and the same tables read within 2.2 % at tt, slow and fast, and at
+ff, 1.32 V, -40 C. ss, 1.08 V, 85 C stays at -12 to +8 %, where the top codes
+have not settled in the bands bench's 10 ns.
+
+1.19 Start-up run too short at slow
+-----------------------------------
+
+The model bench's first start-up runs lasted 50 ns. At slow, code 31 was
+still growing at 30 ns (0.557 V against 0.586 V final), so its last 20 ns
+moved by 4.9 % and the settling script refused the run (`make model`,
+extracted core). At 70 ns the sign-off corners passed, but in `make
+cal-sweep` code 31 at ss, 1.08 V, 85 C reached its final 0.530 V only at 55
+ns, and its last 20 ns moved by 2.7 %. The runs now last 90 ns.
+
+1.20 Model settling read once every div8 half-period
+----------------------------------------------------
+
+The model first updated its amplitude once every four tank cycles, when div8
+toggles. Its settling time then moved in steps of about 1.8 ns, and the unit
+test of an envelope of known time constant read 15.14 ns against 14.71 ns.
+The amplitude is now updated every tank cycle, and the test holds to 0.5 ns.
+
+1.21 A stalled reference kept a bit
+-----------------------------------
+
+A bench of the logic alone with a behavioural VCO held ref low inside the
+bit-3 count window at N = 2000 and then restarted it. The counter ran past
+the limit, so bit 3 was kept and the search ended at 11000 with done high
+instead of 10000. The counter now runs on past the limit inside a window,
+and when all eleven bits are set (1024 + limit cycles, more than twice a real
+window) the count is discarded and the bit waits for the next ref edge. The
+stall case of tests/logic/caytune_cal_tb.sv failed on the old RTL with code
+11000 and passes now. Eight ways of writing the discard gave setup slacks of
+-0.64 to +0.17 ns at the slow Liberty corner (scripts/synth_cal.sh), and the
+simplest that closes was kept, at +0.109 ns with 334 cells.
+
+1.22 Routed logic leaks more than its Yosys netlist
+---------------------------------------------------
+
+The first routed netlist of the logic (scripts/flow.sh, stock ORFS flow
+with the speed script of ABC) held 497 cells, and the sleep bench at fast
+read 2.866 uA in the logic against 2.154 uA for the Yosys netlist of the same
+RTL. The flow's port buffers were sg13g2_dlygate4sd3_1, which leaks 3.4
+times as much as sg13g2_buf_1 by the kit's Liberty, and fanout repair under
+Liberty's limit of 8 adds buffers. The port buffers are now sg13g2_buf_1 and
+ABC maps for area, which gave 445 cells, 2.677 uA in the logic and 3.535 uA
+in all (flow_work runs of the sleep bench at fast, extracted core), with
+0.158 ns of setup slack left at slow.
+
+1.23 Model Kvco read over too wide a step
+-----------------------------------------
+
+The model bench first took the model's Kvco from its frequencies at 0.59
+and 0.61 V, and read 3 to 7 % above the transistors' at codes 0 and 31 in
+`make model`, while the cubic's own slope at 0.6 V was within 0.4 % at code
+0, tt (Icarus probe of the typical parameter file). The monotone cubic's
+slope moves within 10 mV of a level, so the step is now 0.598 to 0.602 V
+over 256 div8 periods, and the figure reads 0.9, 2.2 and 1.1 % at tt, slow
+and fast. Lengthening that measurement also moved the moment at which the
+bench's calibration started against the free-running reference, and at slow
+N = 2000 then ended on code 8 (0.694 V) instead of 9 (0.522 V): the count at
+that N sits one cycle from a band's threshold. Both lie in band. en now
+rises at a set phase after a ref edge, which moves with N over the sweep, so
+the figures no longer depend on what the bench ran before.

@@ -58,7 +58,8 @@ The supply current in power-down is measured at the fast corner (ff, 1.32 V,
 its own sense source in the sleep bench, and the figures are averages over
 30 to 40 ns of a transient that starts with the logic reset and en low. The
 table below gives the sleep bench at the fast corner in the CI run of commit
-930995e, with the core as its extraction and the other blocks as schematics.
+45c4f23, with the core as its extraction, the logic as its routed netlist
+from the OpenROAD flow and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +68,9 @@ table below gives the sleep bench at the fast corner in the CI run of commit
    * - Block
      - Current (uA)
      - Leakage path
-   * - Calibration logic (358 cells, 53 flip-flops)
-     - 2.292
-     - Every cell, about 1.1 uA of it in the flip-flops
+   * - Calibration logic (445 cells, 53 flip-flops, routed)
+     - 2.677
+     - Every cell; 60 of the cells are buffers that the flow added at the ports, in the clock tree and for fanout
    * - Tail and reference switch
      - 0.136
      - Mirror output devices through the opened foot switches, fed from the tank through the pair, and the opened iref switch
@@ -92,7 +93,7 @@ table below gives the sleep bench at the fast corner in the CI run of commit
      - 0.049
      - Enable buffer and the load inverters on div8 and the logic outputs
    * - Total
-     - 3.151
+     - 3.535
      -
 
 Note that the current that leaks into the iref pin is counted with the tail,
@@ -103,31 +104,40 @@ bench at fast on the schematic core).
 3. Calibration logic
 ====================
 
-The logic is synthesised onto single-drive sg13g2_stdcell cells. The mapping
+The logic is mapped onto single-drive sg13g2_stdcell cells. The mapping
 leaves out the multiplexer, and, or, xor, a21o, a22oi and inverted-input
-cells, which leak about twice as much as the nand, nor and and-or-invert
-cells that replace them. The search sequencer has a binary state code in
-which every state that writes a retained register has a code of weight two.
-An asynchronous abort only clears state bits, so it can never pass through
-another such state on its way to IDLE. The count window starts its counter
-at 1023 - limit, so the limit is computed from n_kept and never stored. The
-netlist closes timing at 320 MHz at the three Liberty corners with a 5%
-derate. Its slack in the CI run (scripts/synth_cal.sh, OpenSTA on the Yosys
-netlist) is given below.
+cells (flow/dont_use.txt), which leak about twice as much as the nand, nor
+and and-or-invert cells that replace them. The search sequencer has a binary
+state code in which every state that writes a retained register has a code
+of weight two. An asynchronous abort only clears state bits, so it can never
+pass through another such state on its way to IDLE. The count window starts
+its counter at 1023 - limit, so the limit is computed from n_kept and never
+stored.
+
+The netlist that the supply and sleep benches simulate comes from the kit's
+stock OpenROAD flow (scripts/flow.sh, flow/config.mk), with ABC mapping for
+area, sg13g2_buf_1 as the port buffer and no decap cells in the fill. The
+routed design holds 445 cells. Its slack in the CI run, at 320 MHz with a 5%
+derate and the worst of the slow and fast corners, is given below together
+with the Yosys netlist of the logic_cases bench (scripts/synth_cal.sh,
+OpenSTA, no wires).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20
 
-   * - Liberty corner
+   * - Netlist and corner
      - Setup slack (ns)
      - Hold slack (ns)
-   * - slow, 1.08 V, 125 C
-     - 0.306
+   * - Routed, worst of slow and fast
+     - 0.158
+     - 0.132
+   * - Yosys, slow, 1.08 V, 125 C
+     - 0.109
      - 0.277
-   * - typical, 1.20 V, 25 C
-     - 1.337
+   * - Yosys, typical, 1.20 V, 25 C
+     - 1.197
      - 0.176
-   * - fast, 1.32 V, -40 C
-     - 1.948
+   * - Yosys, fast, 1.32 V, -40 C
+     - 1.819
      - 0.118

@@ -1,0 +1,631 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Caytune 2 GHz LC VCO datasheet
+.. ---------------------------------------------------------------------------
+
+=======================================================
+Caytune: 2 GHz LC VCO with self-calibrating band select
+=======================================================
+
+1. Description
+==============
+
+Caytune is a 1.9 to 2.1 GHz LC VCO for the integer-N synthesizer of a
+duty-cycled SG13G2 receiver with a 1 MHz reference and N from 1900 to 2100.
+An NMOS cross-coupled pair on a centre-tapped 4 nH inductor (Q 10, lumped,
+outside the drawn core) is tuned coarsely by a five-bit binary-weighted
+cap_cmim bank and finely by a pair of PMOS inversion-mode varactors, whose
+gates are biased at vdd / 12 through rppd while the VCO runs. The tail current
+follows the band, from 2.4 mA at code 0 to 3.8 mA at code 31 in 0.2 mA steps
+every fourth code, because the tank's loss grows as the band falls.
+
+On the first wake after reset, the calibration logic holds the tuning line
+at 0.6 V and finds the band by a binary search. For each bit it counts
+divide-by-8 cycles over two reference periods and keeps the bit while
+4 x count > N - floor(N/256) - floor(N/1024). The code is retained through
+power-down, so a later wake with the same N starts in its band and done rises
+within a few div8 cycles. A buffer gives the synthesizer's divider a
+full-rate clock, and a three-stage TSPC prescaler clocks the logic.
+
+A real-number SystemVerilog model of the VCO, with parameters fitted at each
+corner to the extracted core, serves the synthesizer's chip simulations.
+
+2. Block diagram
+================
+
+The signal path is shown below. The tank core is drawn in Magic
+(figure 5), and every transistor figure of this datasheet is taken on its
+capacitance-only extraction.
+
+.. code-block:: text
+
+                vdd
+                 |  centre tap
+          caytune_inductor  (4 nH differential, Q 10 at 2 GHz)
+          outp  |______________|  outn
+          +-----+--------------+-----+
+          |      caytune_core        |  drawn
+          |  pair   bank   varactor  |<-- vtune (0.3 .. 0.9 V)
+          |  tail <-- iref (100 uA)  |<-- b[4:0], en
+          +-----+--------------+-----+
+                |              |
+          caytune_buffer --> clk (full rate)
+                |
+          caytune_prescaler (3 x caytune_tspc) --> div8
+                |
+          caytune_cal <-- ref, n[11:0], en, rst_n, recal
+                |--> code[4:0] (b[4:0] through kit buffers), hold, done
+
+3. Ports
+========
+
+The VCO's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - iref
+     - in
+     - 100 uA reference current into the tail mirror, opened in power-down
+   * - en
+     - in
+     - Enable; low is power-down with the tail, its foot switches, the varactor bias, buffer and prescaler off
+   * - vtune
+     - in
+     - Tuning voltage, 0.3 to 0.9 V; the frequency falls as vtune rises
+   * - b0 to b4
+     - in
+     - Bank code; a set bit adds capacitance, and b2 to b4 also step the tail current
+   * - outp, outn
+     - inout
+     - Tank nodes
+   * - clk
+     - out
+     - Full-rate clock for the synthesizer's divider; low in power-down
+   * - div8
+     - out
+     - Divide-by-8 clock for the calibration logic; low in power-down
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+
+The calibration logic's ports and their behaviour are listed below. Every
+output is defined at reset and in power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - Reference clock, sampled through a two-stage synchroniser on div8
+   * - div8
+     - in
+     - Logic clock, running only while the VCO runs
+   * - rst_n
+     - in
+     - Asynchronous reset: code 10000 (the first trial), hold 1, done 0, retained code, flag and N cleared
+   * - en
+     - in
+     - Wake; its fall aborts a search asynchronously without touching a retained code
+   * - recal
+     - in
+     - Read as a level at the wake: a search runs at every wake while recal is high
+   * - n[11:0]
+     - in
+     - Divide ratio N, captured when a search starts; a different N at a wake starts a new search
+   * - code[4:0]
+     - out
+     - Bank code, through non-inverting kit buffers to b[4:0]
+   * - hold
+     - out
+     - Holds vtune at 0.6 V during a search
+   * - done
+     - out
+     - The band is set
+
+The logic's sequence is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Behaviour
+   * - en rises, search needed
+     - After reset, with recal high, or with n unlike the stored N. hold stays high and done low.
+   * - Each bit, MSB first
+     - The trial code is applied, the logic waits for a ref edge and counts div8 cycles for two ref periods, then keeps the bit if 4 x count > N - floor(N/256) - floor(N/1024).
+   * - Search complete
+     - code holds the result, hold falls, done rises and N is stored.
+   * - en rises, no search needed
+     - The retained code is applied and done rises within the first div8 cycles.
+   * - en falls
+     - Any search is aborted at once; the next wake restarts it from the MSB.
+   * - ref high at the wake
+     - Not taken as an edge; the edge detector starts from its first synchronised sample.
+   * - ref stops inside a window
+     - A count that saturates is discarded and that bit's window starts again at the next ref edge, so hold stays high and done low until a full window is counted.
+
+The model's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Type
+     - Function
+   * - en
+     - logic, in
+     - Enable; the envelope grows from its start level after en rises
+   * - code[4:0]
+     - logic, in
+     - Bank code
+   * - vtune
+     - real, in
+     - Tuning voltage in V
+   * - div8
+     - logic, out
+     - Toggles every four tank cycles once the envelope would clock the buffer; low while en is low
+   * - amp
+     - real, out
+     - Differential peak amplitude of the tank in V
+
+4. Operating conditions
+=======================
+
+The conditions under which every limit of section 5 holds are listed below.
+The sign-off runs typical, slow and fast, and `make corners` covers the
+eight corners of the supply and temperature range with both process corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -40 to 85 C, 27 C typical
+   * - Reference current iref
+     - 100 uA from a PMOS mirror on vdd
+   * - Tuning voltage vtune
+     - 0.3 to 0.9 V
+   * - Reference clock
+     - 1 MHz, N from 1900 to 2100
+   * - Corners of the sign-off
+     - tt, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives
+
+5. Specification
+================
+
+The rows of the specification and the project's own rows are listed below.
+Each gives its worst figure over the typical, slow and fast corners (and,
+for the wake rows, -40 and 85 C at each), where it occurred, its margin to
+the nearer limit, and the view that it comes from. Extracted core means the
+drawn core's capacitance-only extraction, with the buffer, prescaler and
+bank drivers as schematics. The figures come from the CI run of commit
+45c4f23 (`.ci/run` on a clean clone), and the table is written by
+scripts/datasheet_table.py from that run's values.csv.
+
+.. include:: datasheet_table.rst
+
+search_rule_margin is a project row and is not met at fast: with no value
+of N missed, the nearest band edge lies 4.81 MHz from its N against 5 MHz.
+It stands in signoff/pending with four recorded attempts. A count can be one
+off, so the margin is bounded by half of the span less one step, less one
+count of 4 MHz, and the varactor's centre moves with temperature. The
+stretch rows (phase_noise, a Leeson estimate from .noise, and
+calibration_sweep) gate nothing and are both met. The logic rows have no
+analog corner and run once.
+
+6. Band table and tuning
+========================
+
+The band table is measured by the bands bench on the extracted core with
+its buffer load: every code at 0.3, 0.55, 0.6, 0.65 and 0.9 V, each run from
+its own operating point with a 4 mA kick and measured over seven cycles
+after 4 ns. The coverage, span and Kvco at each corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 20 22
+
+   * - Corner
+     - Covered range, 0.3 to 0.9 V
+     - Least span
+     - Kvco at 0.6 V
+     - Amplitude, every code and level
+   * - tt
+     - 1761 to 2259 MHz
+     - 2.305 steps
+     - 74.1 to 124.7 MHz/V
+     - 0.766 to 0.897 V
+   * - slow
+     - 1687 to 2185 MHz
+     - 2.229 steps
+     - 83.6 to 134.4 MHz/V
+     - 0.579 to 0.754 V
+   * - fast
+     - 1843 to 2340 MHz
+     - 2.348 steps
+     - 69.7 to 123.5 MHz/V
+     - 0.915 to 0.987 V
+
+The frequency falls as vtune rises. Kvco is largest at code 0 and least at
+code 31, because it scales with the cube of the frequency. Applying the
+search to each corner's table for every N from 1900 to 2100 leaves no N
+outside its chosen band (rule_misses 0). On the corner grid of `make
+corners` (doc/corners.rst) the covered range at ff reaches down to 1843 to
+1847 MHz, a margin of 3 to 7 MHz to the 1850 MHz limit.
+
+Figures 1 to 4 are drawn by scripts/datasheet_plots.py from the run folders
+of the CI run of commit 45c4f23.
+
+.. figure:: plots/bands.png
+
+   Figure 1. Frequency against vtune for all 32 codes at slow, typical and fast, extracted core, bands bench in the CI run of commit 45c4f23. The grey band is 1.85 to 2.15 GHz.
+
+.. figure:: plots/kvco.png
+
+   Figure 2. Kvco at 0.6 V against code at slow, typical and fast, extracted core, bands bench in the CI run of commit 45c4f23, with the 30 and 150 MHz/V limits.
+
+7. Wake-up
+==========
+
+The wake bench enables the core and buffer with the code retained, starting
+from a seeded noise current into one tank node, at codes 0, 3, 4, 15, 16,
+27, 28 and 31 (the ends of each tail-current step), for 110 ns, at -40 and
+85 C at every corner. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Final amplitude
+     - Amplitude within 10 %
+     - Frequency within 0.5 %
+   * - tt
+     - 0.748 to 0.820 V
+     - 15.8 to 31.2 ns
+     - 13.5 to 27.8 ns
+   * - slow
+     - 0.529 to 0.700 V
+     - 18.9 to 51.1 ns
+     - 16.1 to 35.1 ns
+   * - fast
+     - 0.871 to 0.977 V
+     - 13.1 to 21.3 ns
+     - 11.8 to 19.2 ns
+
+The least amplitude is code 31 at slow and 85 C, and the largest code 28 at
+fast and -40 C (figure 3). The start-up bench runs code 31 at typical over
+ten fixed-seed mismatch samples and reads 0.755 to 0.781 V, settled within
+22.5 to 25.2 ns.
+
+.. figure:: plots/wake.png
+
+   Figure 3. Wake-up with the code retained at the largest and least final amplitude of the wake runs, extracted core, wake bench in the CI run of commit 45c4f23.
+
+8. Calibration
+==============
+
+With hold high the tuning line is held at 0.6 V. For each of the five bits
+the logic applies the trial code, waits for the next synchronised ref edge,
+counts div8 cycles over two reference periods and decides. With a 1 MHz
+reference a search takes about 1 us to the first edge, then 2 us a count
+and up to 1 us to each next edge, 15.1 us at most. After a wake with hold
+re-asserted, the first count waits two more reference periods so that a
+released tuning line can return to 0.6 V.
+
+A count can be one off, which is 4 MHz at a 1 MHz reference. The offset
+floor(N/256) + floor(N/1024), 9 to 10 MHz over the N range, places the chosen
+band so that N lies inside it between 0.3 and 0.9 V even when the count is
+one high. The bands bench applies the search to its own transistor table for
+every N from 1900 to 2100 (rule_misses and rule_margin_mhz in section 5).
+
+The model's calibration at N = 2000, with the logic's RTL driving the model
+and a 1 MHz reference, is listed below (`make model`, model bench, each
+corner's own parameters). The tuning voltage is the one at which the model
+gives 2.0 GHz in the chosen band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Enable to final code
+     - Final code
+     - Tuning voltage at 2.0 GHz
+   * - tt
+     - 14.89 us
+     - 13
+     - 0.597 V
+   * - slow
+     - 14.89 us
+     - 8
+     - 0.694 V
+   * - fast
+     - 14.89 us
+     - 19
+     - 0.554 V
+
+`make cal-sweep` calibrates the model to every N from 1900 to 2100 at the
+three sign-off corners and at the ten points of the corner grid, each with
+parameters fitted to that point's own runs of the extracted core. Every N
+lands in its band at every point, and calibration takes 14.89 us at N =
+2000 with tuning voltages from 0.554 to 0.694 V (doc/cal_sweep.rst). The
+time is the same at every point, because the search waits for ref edges and
+en rises at the same phase of ref.
+
+.. figure:: plots/calibration.png
+
+   Figure 4. Calibration at N = 2000 with a 1 MHz reference, model with the typical parameters driven by the logic's RTL, model bench at tt in the CI run of commit 45c4f23.
+
+9. Model
+========
+
+The model, caytune_vco_model in rtl/caytune_vco_model.sv, runs in Verilator
+and Icarus. It reads one parameter file at start-up (parameter PARAMS, or
+the plusarg +vco_params=FILE), and the model bench writes that file at each
+corner from runs of the extracted core. The files of the sign-off corners
+are kept in model/ by `make model`.
+
+The tank capacitance is
+
+    C(code, vtune) = C0(vtune) + sum over set bits k of S_k(vtune) + R(vtune) q(code)
+
+where C0 is the tank at code 0 (fixed capacitors, pair, buffer load and the
+varactor's large-signal capacitance), S_k the step of bit k, and R what code
+31 holds beyond its five bits. q is zero at code 0 and at each single bit
+and one at code 31, (x^2 - sum of x_k^2) / (1 - sum over all k of x_k^2),
+with x_k the share of bit k in the whole bank and x the share of the code.
+Each curve is a monotone cubic (Fritsch-Carlson slopes) through its values
+at 0.3, 0.55, 0.6, 0.65 and 0.9 V, and straight beyond them. The frequency
+is f = 1 / (2 pi sqrt(L C)) with L = 4 nH.
+
+The final amplitude is A = (2/pi) I Rp, with the tail current
+I = 2.4 mA + 0.2 mA x code[4:2] and 1/Rp = Rs / (2 pi f L)^2 + G0 + sum over
+set bits k of G_k, where Rs = 5.03 ohm is the inductor's series resistance.
+After en rises the envelope grows as a van der Pol oscillator,
+
+    a(t) = A / sqrt(1 + ((A / a0)^2 - 1) exp(-2 t / tau))
+
+with tau taken between its values at codes 0 and 31 by the code's share of
+the bank. div8 stays low until a(t) reaches the amplitude at which the
+buffer first follows the tank, then toggles every four tank cycles, each at
+the frequency of its moment. The parameter file's keys are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Key
+     - Unit
+     - Source
+   * - inductance, series_r
+     - H, ohm
+     - The lumped inductor, 4 nH and Q 10 at 2.0 GHz
+   * - levels
+     - V
+     - Tuning levels of the fit runs
+   * - c_zero, step_0 to step_4, interaction
+     - F
+     - 1 / (L (2 pi f)^2) of codes 0, 1, 2, 4, 8, 16 and 31 at each level, 10 ns from their operating points with a 4 mA kick
+   * - tail_base, tail_step
+     - A
+     - Tail mirror ratio, 24 fingers and 2, 4 and 8 more on b2, b3 and b4
+   * - loss_zero, loss_0 to loss_4
+     - S
+     - Least-squares fit of (2/pi) I / A less the inductor's loss over the same 35 runs
+   * - tau_zero, tau_full, start_amp
+     - ns, V
+     - Straight-line fit of log((A/a)^2 - 1) against time over 5 to 80 % of the final amplitude, codes 0 and 31 from a 6 fC kick 2 ns after en, 70 ns
+   * - buffer_amp
+     - V
+     - Envelope at the first clk edge after which clk follows the tank, the larger of codes 0 and 31
+
+The model is judged at each corner against its own transistor runs: all 32
+codes at 0.6 V, of which 25 were never used to set it, the tuning gain at
+0.6 V of codes 0 and 31 (the model's local slope against the transistors'
+slope from 0.55 to 0.65 V), and the settling time of codes 0 and 31 from the
+same small kick. The results of `make model` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Frequency error, worst code
+     - Kvco, code 0 and 31 (model, transistors)
+     - Settling, code 0 and 31 (model, transistors)
+     - Amplitude error, worst code
+   * - tt
+     - 0.089 % (code 23)
+     - 125.9, 124.7 and 74.7, 74.1 MHz/V
+     - 14.8, 15.4 and 20.5, 21.1 ns
+     - 0.44 %
+   * - slow
+     - 0.070 % (code 23)
+     - 133.4, 132.8 and 85.4, 83.6 MHz/V
+     - 18.1, 18.7 and 27.5, 27.2 ns
+     - 0.34 %
+   * - fast
+     - 0.068 % (code 23)
+     - 124.0, 123.5 and 70.5, 69.7 MHz/V
+     - 13.0, 13.7 and 17.1, 17.5 ns
+     - 0.42 %
+
+The worst code is 23 at every corner, the last code before the tail current
+steps at code 24. The model's Kvco is its slope from 0.598 to 0.602 V and
+reads 0.4 to 2.2 % above the transistors' secant over 0.1 V. Over 0.59 to
+0.61 V it read 3 to 7 % high, because the cubic's slope moves within 10 mV
+of a level.
+
+The model leaves out phase noise and any frequency pulling while the
+envelope grows. Its start level a0 is the bench's kick and not the tank's
+noise, so the model settles in 15 to 25 ns where the transistors, started
+from noise in the wake bench, take up to 51 ns. Outside 0.3 to 0.9 V the
+varactor curve is only extrapolated.
+
+10. Power-down current
+======================
+
+The supply currents are listed below. Active current is measured at
+typical with the VCO at code 0 and 0.3 V, the bank drivers and the routed
+logic; power-down current at fast with the code retained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Value
+     - Limit
+     - Corner
+   * - Active supply current
+     - 4.067 mA
+     - 10 mA
+     - tt
+   * - Power-down supply current
+     - 3.535 uA
+     - 5 uA
+     - fast
+
+The power-down current by block, from the same sleep run, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Block
+     - Current at fast
+   * - Calibration logic, 445 cells, routed
+     - 2.677 uA
+   * - Buffer
+     - 0.322 uA
+   * - Bank switch bias, varactor bias switch and tail enable
+     - 0.262 uA
+   * - Tail and reference switch
+     - 0.136 uA
+   * - Prescaler
+     - 0.061 uA
+   * - Bench fixtures
+     - 0.048 uA
+   * - Bank drivers
+     - 0.030 uA
+   * - Varactor wells
+     - under 0.001 uA
+
+The power-down state and each block's leakage path are described in
+doc/power_down.rst.
+
+11. Layout
+==========
+
+The core measures 197.4 x 384.9 um. It is placed by one Magic script,
+layout/caytune_core.tcl, with the kit's device generators, and every size is
+read from the netlisted leaf cells. The rows run from the tail mirror at the
+bottom, through the varactor's resistors and bias divider, the varactor pair
+on the centre line and the cross-coupled pair, to the bank bit by bit with
+bit 0 nearest the MIM arrays, each bit's two halves mirrored about the centre
+line. The pair and the tail mirror are interdigitated with dummies at both
+ends. outp and outn run as TopMetal1 spines over the outer MIM columns,
+mirrored about the centre line, to the inductor's pins at the top edge.
+
+The core passes the kit's KLayout DRC deck, netgen LVS against
+build/lvs/caytune_core.spice, and the project's own script for LU.b and the
+wide-metal spacing rules (scripts/layout_rules.py), in the configuration
+signoff/caytune_core.toml. The benches simulate its capacitance-only
+extraction with each device's fingers joined as m copies of one finger.
+
+.. figure:: layout.png
+
+   Figure 5. Layout of caytune_core, drawn by scripts/layout_png.py from the GDS of `make layout`.
+
+12. Verification and CI
+=======================
+
+Two sign-off configurations are run by `signoff`, the project's sign-off
+tool, which the machine provides; only its last line SIGNOFF PASS is signed
+off. signoff/caytune.toml, of kind models, judges every row above on the
+extracted core, and signoff/caytune_core.toml, of kind analog, judges the
+core's DRC, LVS, extraction and core_cover_high. Four planted faults, each a
+patch applied to a copy, must make their rows fail, and they do in the CI
+run: the bank drivers made inverting (supply's driver_cover_high), a
+varactor resistor wired to the wrong gate in the layout script (LVS), bit
+3's unit capacitor of the wrong size (the model bench's calibration_in_band,
+which reads 1.2 V, the end of the model's search range, at tt) and the decision's sense inverted in the logic (the
+logic bench's failures).
+
+The CPU time of each bench is listed below, from the CI run of commit
+45c4f23, against its budget for one run on one core. Each figure is the
+wall time of that run's folder while the other runs shared the eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18 20
+
+   * - Bench
+     - Runs
+     - Budget
+     - CPU in CI
+   * - bands
+     - 32 codes at five tuning levels, 10 ns each
+     - 8 min a corner
+     - 7.6 to 8.0 min
+   * - first
+     - Whole circuit, 10 MHz reference, N = 185, 0.37 us
+     - 5 min a corner
+     - 1.6 to 2.0 min
+   * - search
+     - Whole circuit, 20 MHz reference, N = 94, typical only
+     - 12 min
+     - 4.2 min
+   * - wake
+     - Eight codes, 110 ns each, at -40 and 85 C
+     - 2.5 min a run
+     - 2.7 to 3.6 min
+   * - startup
+     - Code 31, one mismatch sample
+     - 1.5 min a sample
+     - 0.37 to 0.39 min
+   * - supply and sleep
+     - Active at typical, power-down at fast
+     - 4 min together
+     - 2.7 and 0.5 min
+   * - model
+     - 62 transistor runs and the model with the logic
+     - 5 min a corner
+     - 3.5 to 3.6 min
+   * - drawn core
+     - DRC, LVS, extraction and core_top
+     - 10 min in all
+     - under 0.5 min
+   * - logic bench and flow
+     - Flow (in the build, two threads), logic bench, logic_cases
+     - 10 min in all
+     - 1.6, 1.1 and 1.1 min
+   * - planted faults
+     - supply at tt, LVS, model at three corners, logic bench
+     - 25 min in all
+     - 2.8, 0.1, 10.9 and 1.1 min
+
+The whole CI run (`time .ci/run` on a clean clone, 8 cores) took 20 min 42 s of
+wall time and 92.1 core-minutes of user CPU, against 30 minutes and 150
+core-minutes. A second clean-clone run, of commit 800bfc1, gave the same
+figures and took 23 min 23 s and 106.0 core-minutes, and a third, of commit
+3cfe022, 25 min 7 s and 111.7 core-minutes, with every run 10 to 23 % longer
+in the second (bands 9.2 to 9.8 min a corner, wake 3.5 to 4.1 min a run). wake
+stays over its own budget, and bands reaches past its own in the slower run.
+Both take the time from the unused budgets of first and search, which stands
+in signoff/pending.

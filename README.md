@@ -14,7 +14,9 @@ N - floor(N/256) - floor(N/1024). The code is retained through power-down, so
 a later wake with the same N starts in its band.
 
 The tank core (pair, tail, bank and varactor) is drawn in Magic, and every
-bench simulates its capacitance-only extraction.
+bench simulates its capacitance-only extraction. A real-number SystemVerilog
+model of the VCO, fitted to the extracted core at each corner, serves the
+synthesizer's chip simulations. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -41,15 +43,16 @@ The leaf cells (caytune_pair, caytune_tail, caytune_bank, caytune_varactor,
 caytune_buffer, caytune_tspc) are xschem schematics in `xschem/`, netlisted at
 build time with the kit's xschemrc. The bank schematic is typed out by
 `xschem/caytune_bank.sh`. The levels above the cells are SPICE in `spice/`,
-the logic is `rtl/caytune_cal.sv`, and the benches are ngspice decks in
-`benches/`.
+the logic is `rtl/caytune_cal.sv`, the model is `rtl/caytune_vco_model.sv`
+with its parameter files in `model/`, the logic's OpenROAD set-up is in
+`flow/`, and the benches are ngspice decks in `benches/`.
 
 ## 2. Results
 
 Every figure below comes from the CI run of `make test` on a clean clone
-(`signoff run` of both configurations in the `.ci/run` of commit 930995e), on
+(`signoff run` of both configurations in the `.ci/run` of commit 45c4f23), on
 the extracted core with the buffer, prescaler and bank drivers as schematics
-and the logic co-simulated or as its standard-cell netlist.
+and the logic co-simulated or as its routed standard-cell netlist.
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast
 is ff, 1.32 V, 85 C with bcs passives. The wake rows run every corner at -40
 and 85 C in place of its own temperature.
@@ -71,10 +74,19 @@ The results are listed below, each row's figure over its runs at each corner.
 | wake_frequency_settle | at most 100 | ns | 13.51 to 27.79 | 16.12 to 35.11 | 11.82 to 19.15 | met |
 | startup_mismatch_amplitude | at least 0.4, at most 1.1 | V | 0.7546 to 0.7807 |  |  | met |
 | startup_mismatch_settle | at most 100 | ns | 22.51 to 25.15 |  |  | met |
-| current_active | at most 10 | mA | 3.884 |  |  | met |
-| current_sleep | at most 5 | uA |  |  | 3.151 | met |
+| current_active | at most 10 | mA | 4.067 |  |  | met |
+| current_sleep | at most 5 | uA |  |  | 3.535 | met |
 | buffer_stability | at least 60 | deg | 76.5 | 75.46 | 83.32 | met |
+| model_agreement | at most 0.25 | % | 0.089 | 0.0698 | 0.0682 | met |
+| calibration_time | at most 20 | us | 14.89 | 14.89 | 14.89 | met |
+| calibration_in_band | at least 0.3, at most 0.9 | V | 0.597 | 0.6936 | 0.5544 | met |
+| logic_bench | at most 0 |  | 0 |  |  | met |
+| logic_reset | at most 0 |  | 0 |  |  | met |
+| flow_violations | at most 0 |  | 0 |  |  | met |
+| flow_setup | at least 0 | ns | 0.158 |  |  | met |
+| flow_hold | at least 0 | ns | 0.132 |  |  | met |
 | phase_noise | at most -110 | dBc/Hz | -123.9 | -123.6 | -123.7 | stretch row, Leeson estimate from .noise, met |
+| calibration_sweep | at most 0 |  | 0 | 0 | 0 | stretch row, model, met |
 | search_rule_misses | at most 0 |  | 0 | 0 | 0 | met |
 | search_rule_margin | at least 5 | MHz | 7.13 | 5.39 | 4.81 | unmet at fast, pending |
 | first_div8_clean | at most 0 |  | 0 | 0 | 0 | met |
@@ -83,9 +95,16 @@ The results are listed below, each row's figure over its runs at each corner.
 | band_amplitude_high | at most 1.1 | V | 0.8968 | 0.7543 | 0.987 | met |
 | logic_cases | at most 0 |  | 0 |  |  | met |
 | driver_cover_high | at least 2150 | MHz | 2255 |  |  | met |
+| model_kvco | at most 10 | % | 0.925 | 2.162 | 1.092 | met |
+| model_settling | at most 20 | % | 4.171 | 3.488 | 4.799 | met |
+| flow_decap | at most 0 |  | 0 |  |  | met |
 
-The model, calibration, logic-bench and flow rows are not built yet. These,
-and the search rule margin, stand in `signoff/pending`.
+The model rows come from the real-number model with each corner's own
+parameters, the logic rows from the RTL around the model (logic_bench,
+logic_reset) and from the RTL and gate-level netlist (logic_cases), and the
+flow rows from the routed logic. The search rule margin at fast is the one
+row not met, and stands in `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, gives each row's worst corner and margin.
 
 ## 3. Extracted against schematic
 
@@ -123,6 +142,9 @@ The make targets are listed below.
 | `make test` | Builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make corners` | Runs bands, wake and first over the corner grid and the start-up mismatch run, and writes `doc/corners.rst` |
 | `make core` | Draws the core, runs the project's rule script, DRC, LVS and extraction, and prints the extracted band table and start-up |
+| `make flow` | Places and routes the logic with the kit's stock OpenROAD flow (`scripts/flow.sh`) and writes its routed SPICE netlist |
+| `make model` | Runs the model bench at every corner, keeps each corner's parameter file in `model/` and prints the table of the model against the transistors |
+| `make cal-sweep` | Runs the model bench at the sign-off corners and over the grid of `make corners`, each calibrating the model to every N from 1900 to 2100, and writes `doc/cal_sweep.rst` |
 
 `signoff` is a sign-off tool that the project needs and does not contain; it
 is installed on the design machines. Its last line is the verdict, and only
@@ -130,8 +152,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which lists every row, cell and fault of the
 specification that is not met or not built yet. `.ci/run` installs what the
 tests use and calls `make test`.
-
-The targets `model` and `cal-sweep` are not built yet and stop with an error.
 
 ## 5. Ports
 
@@ -154,9 +174,9 @@ The calibration logic's ports are listed below.
 |---|---|---|
 | ref | in | Reference clock, sampled on div8 |
 | div8 | in | Logic clock, running only while the VCO runs |
-| rst_n | in | Asynchronous reset: code 10000, hold 1, retained code cleared |
+| rst_n | in | Asynchronous reset: code 10000, hold 1, done 0, retained code cleared |
 | en | in | Wake; its fall aborts a search asynchronously |
-| recal | in | Forces a new search at the next wake |
+| recal | in | Read as a level at the wake: a search runs at every wake while recal is high |
 | n[11:0] | in | Divide ratio N, captured when a search starts |
 | code[4:0] | out | Bank code, through non-inverting kit buffers to b[4:0] |
 | hold | out | Holds vtune at 0.6 V during a search |
@@ -180,45 +200,66 @@ spacing rules on the GDS.
 The benches are plain ngspice decks, each run single-threaded with fixed seeds
 at the typical, slow and fast corners unless its row names fewer. The whole
 circuit runs with the logic co-simulated through d_cosim (Verilator), and the
-current benches hold the logic as its Yosys netlist of sg13g2 standard cells.
+current benches hold the logic as its routed netlist from the OpenROAD flow.
+
+Four benches are commands. The model bench (`benches/model/run.py`) runs the
+extracted core at codes 0, 31 and each single bit at the five tuning levels
+and at the other 25 codes at 0.6 V, and codes 0 and 31 from a small kick; it
+fits the model's parameters (`benches/vcofit.py`) and judges the model,
+compiled with the logic's RTL in Verilator, against those runs. The logic
+bench (`scripts/logic_bench.sh`) runs the self-checking Verilator bench
+`tests/logic/caytune_logic_bench.sv` around the model with the typical
+parameters, and the reset test `tests/logic/caytune_reset_test.sv` in Icarus
+on the RTL and on the standard-cell netlist. The flow bench
+(`scripts/flow_figures.py`) reads the reports of `make flow`, and
+logic_cases runs the logic's own testbench, co-simulation and synthesis
+checks (`tests/logic/run.sh`).
+
 The benches are listed below with their budget from the plan and the CPU time
 of each run in the CI run, with the other runs sharing the machine.
 
-The benches are listed below.
-
 | Bench | Runs | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 8 min a corner | 9.8 min | 9.6 min | 9.7 min |
-| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 5 min a corner | 2.3 min | 1.9 min | 2.5 min |
-| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 12 min | 5.2 min | | |
-| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 2.5 min a run | 3.7 and 3.9 min | 3.6 and 3.5 min | 4.5 and 4.1 min |
-| startup | Same chain at code 31, 10 mismatch samples | 1.5 min a sample | 0.4 to 0.5 min a sample | | |
-| supply and sleep | VCO, bank drivers and logic netlist, active at typical and in power-down at fast | 4 min together | 2.9 min | | 0.5 min |
+| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 8 min a corner | 8.0 min | 7.6 min | 7.9 min |
+| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 5 min a corner | 1.9 min | 1.6 min | 2.0 min |
+| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 12 min | 4.2 min | | |
+| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 2.5 min a run | 3.3 and 3.0 min | 3.0 and 2.7 min | 3.6 and 3.6 min |
+| startup | Same chain at code 31, 10 mismatch samples | 1.5 min a sample | 0.37 to 0.39 min a sample | | |
+| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4 min together | 2.7 min | | 0.5 min |
+| model | 62 runs of the core with its buffer, the fit, and the model with the logic's RTL | 5 min a corner | 3.6 min | 3.5 min | 3.6 min |
 | buffer_loop, noise | .ac loop gain, .noise with a Leeson estimate | | under 0.2 min | under 0.2 min | under 0.2 min |
-| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 10 min with the flow | 1.4 min | | |
+| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 10 min with the flow and logic bench | 1.1 min | | |
+| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.1 min | | |
+| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.6 min | | |
 | caytune_core | DRC, LVS, extraction and core_top | 10 min | 0.5 min in all | | |
-| faults | Supply bench with inverting drivers; LVS of the faulty layout | 25 min | 2.6 min and 0.1 min | | |
+| faults | Supply with inverting drivers; LVS of the faulty layout; model with a wrong bank unit; logic bench with the decision inverted | 25 min | 2.8, 0.1, 3.7 and 1.1 min | 3.6 min (model) | 3.6 min (model) |
 
 The times are the wall time of each run folder of that CI run, from its deck to
 its last log, while the other runs shared the 8 cores; signoff reports no CPU
-time for each run. bands and wake are over their own budgets by 1.7 and up to
-2 min a run. They take that from the unused budgets of first and search, and
-the whole run stays at 78.5 of the 150 core-minutes (signoff/pending).
+time for each run. wake is over its own budget by up to 1.1 min a run, and
+bands sits at its 8 min here but took 9.2 to 9.8 min in the later run of
+commit 800bfc1. They take that from the unused budgets of first and search,
+and the whole run stays at 92.1 to 111.7 of the 150 core-minutes
+(signoff/pending).
 
 Each bench's accuracy settings come from a recorded comparison against a
-tighter run (`doc/cpu.rst`). The decision, settling, band-table and merge
-scripts have unit tests in `tests/` with known answers, worst-of orders and
+tighter run (`doc/cpu.rst`). The decision, settling, band-table, merge, model-fit,
+flow-report and datasheet-table scripts have unit tests in `tests/` with known answers, worst-of orders and
 refused inputs, and `tests/test_buffer_loop_copy.py` compares the
 buffer_loop bench's copy of the buffer's first stage with the netlisted cell.
 The buffer's and the prescaler's own benches, `benches/buffer_edges.sp` and
 `benches/prescaler_toggle.sp`, are run by hand and are not part of the
 sign-off configuration.
 
-Two planted faults are run by `signoff run`: the bank drivers swapped for
+Four planted faults are run by `signoff run`: the bank drivers swapped for
 inverters (`tests/faults/bank_drivers_inverting.patch`), which the supply
-bench's frequency at code 0 and 0.3 V catches, and the varactor's gate
-resistor wired to the wrong gate in the layout script
-(`tests/faults/layout_wrong_net.patch`), which the core's LVS catches.
+bench's frequency at code 0 and 0.3 V catches; the varactor's gate resistor
+wired to the wrong gate in the layout script
+(`tests/faults/layout_wrong_net.patch`), which the core's LVS catches; bit
+3's unit capacitor typed 8.2 um for 6.2 um (`tests/faults/bank_unit_size.patch`),
+which the model bench's calibration_in_band catches; and the decision's
+sense inverted in the logic (`tests/faults/logic_decision_sense.patch`),
+which the logic bench catches.
 
 `make corners` runs bands, wake and first at typical and at the eight points
 where ss or ff meets 1.08 or 1.32 V and -40 or 85 C (wcs passives with ss, bcs
@@ -230,19 +271,40 @@ points (0.40 to 4.81 MHz, with no value of N missed) and one missed div8 edge
 during start-up at ss, 1.08 V, 85 C with either passive corner. Both stand in
 `signoff/pending`.
 
-The whole CI run (`.ci/run`, with the build, the unit tests and both
-`signoff run`s) took 14 min 11 s of wall time and 78.5 core-minutes of user
-CPU (`time .ci/run`) on a clean clone of commit 930995e with 8 cores. A
-second run on a clean clone of commit 245f306, which changed only documents
-and the pending list, took 14 min 40 s and 79.3 core-minutes and gave the
-same figures and verdicts.
+`make cal-sweep` runs the model bench at the three sign-off corners and the
+ten grid points, each calibrating the model to every N from 1900 to 2100, and
+writes `doc/cal_sweep.rst`. The last sweep (`make cal-sweep
+CORNER_JOBS=7`) landed every N in band at every point.
+
+The whole CI run (`.ci/run`, with the build and the flow, the unit tests and
+both `signoff run`s) took 20 min 42 s of wall time and 92.1 core-minutes of
+user CPU (`time .ci/run`) on a clean clone of commit 45c4f23 with 8 cores.
+Both verdicts were as expected: SIGNOFF OPEN for caytune, with only the
+search rule margin failing and pending, and SIGNOFF PASS for caytune_core.
+An earlier clean-clone run of commit 10fe9eb, before the model bench's Kvco
+step and calibration phase were changed, took 21 min 10 s and 92.5
+core-minutes, with the same figures outside the model rows. A later run on a
+clean clone of commit 800bfc1, which changed only a report parser's
+structure, the model's declarations and documents, gave an identical
+values.csv and the same verdicts, but took 23 min 23 s and 106.0
+core-minutes: every run folder took 10 to 23 % longer than in the run of
+45c4f23 (bands 9.2 to 9.8 min a corner, wake 3.5 to 4.1 min a run, model 3.6
+to 3.9 min a corner), so the CPU figures of one run on this machine vary by
+that much. The last clean-clone run, of commit 3cfe022 (bands and the model
+tables sharing their circuit in benches/lib/band_chain.spice), again gave an
+identical values.csv and the same verdicts in 25 min 7 s and 111.7
+core-minutes.
 
 Where the specification and the design review are satisfied, and what is not
-built yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
-`doc/power_down.rst`, `doc/cpu.rst` and `signoff/pending`.
+met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
+`doc/power_down.rst`, `doc/cpu.rst`, `doc/cal_sweep.rst` and
+`signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
 ## 7. Tools
 
 The design uses the IHP SG13G2 kit under `PDK_ROOT`, ngspice with d_cosim,
-Verilator, Icarus Verilog, Yosys, OpenSTA, xschem, Magic, netgen, KLayout with
-its Python module, and Python 3 with pytest.
+Verilator, Icarus Verilog, Yosys, OpenSTA, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, xschem, Magic, netgen, KLayout with
+its Python module, and Python 3 with NumPy and pytest. The datasheet's plots
+are drawn by `scripts/datasheet_plots.py` with matplotlib, which CI does not
+need.
