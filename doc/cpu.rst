@@ -314,8 +314,8 @@ runs each) against the committed settings of the first cut (gear, reltol
 
 The largest step sets the frequency error at reltol 1e-3, so the chosen run
 keeps 5 ps and saves its time on reltol and on the shorter run. On the
-extracted core the bench took 9.6 to 9.8 min a corner in the CI run, over its
-8 min budget (signoff/pending).
+extracted core the bench took 9.2 to 10.4 min a corner in the CI run of
+commit 7dd9fae, over its 8 min budget (signoff/pending).
 
 2.2 Wake and start-up
 ---------------------
@@ -352,9 +352,9 @@ A 20 ps step reads the amplitude 4.6 % low, because the peak falls between
 time points. The chosen run is within 1.3 % in amplitude and 0.7 ns in
 settling. The prescaler is replaced by the clock load of its first stage
 (10 fF with 2 fF of wire), and the start-up bench uses the same chain. In the
-CI run wake took 3.5 to 4.5 min a run of eight codes on the extracted core,
-over its 2.5 min budget (signoff/pending), and each start-up sample 0.4 to
-0.5 min.
+CI run of commit 7dd9fae wake took 3.6 to 4.6 min a run of eight codes on
+the extracted core, over its 2.5 min budget (signoff/pending), and each
+start-up sample 0.42 to 0.56 min.
 
 3. Current benches
 ==================
@@ -392,8 +392,8 @@ fast (sleep), on the schematic core of that day.
      - 4.4143 uA
      - 30 s
 
-In the CI run supply took 2.9 min and sleep 0.5 min, within their 4 min
-together.
+In the CI run of commit 7dd9fae, with the routed logic, supply took 3.7 min
+and sleep 0.6 min, 0.3 min over their 4 min together (signoff/pending).
 
 4. Model bench
 ==============
@@ -404,6 +404,4 @@ table runs are the bands bench's own (reltol 1e-3, 5 ps step, 10 ns from the
 operating point with a 4 mA kick, section 2.1), and the start-up runs use
 the wake bench's settings (reltol 1e-3, 10 ps step, section 2.2) over 90 ns.
 The model and the logic run in Verilator in about 2 s a corner. In the CI run
-of commit 45c4f23 the bench took 3.5 to 3.6 min a corner, within its 5 min.
-The routed logic in supply and sleep took 2.7 and 0.5 min, within their 4
-min together.
+of commit 7dd9fae the bench took 4.4 to 4.7 min a corner, within its 5 min.

@@ -213,7 +213,7 @@ for the wake rows, -40 and 85 C at each), where it occurred, its margin to
 the nearer limit, and the view that it comes from. Extracted core means the
 drawn core's capacitance-only extraction, with the buffer, prescaler and
 bank drivers as schematics. The figures come from the CI run of commit
-45c4f23 (`.ci/run` on a clean clone), and the table is written by
+7dd9fae (`.ci/run` on a clean clone), and the table is written by
 scripts/datasheet_table.py from that run's values.csv.
 
 .. include:: datasheet_table.rst
@@ -268,15 +268,15 @@ corners` (doc/corners.rst) the covered range at ff reaches down to 1843 to
 1847 MHz, a margin of 3 to 7 MHz to the 1850 MHz limit.
 
 Figures 1 to 4 are drawn by scripts/datasheet_plots.py from the run folders
-of the CI run of commit 45c4f23.
+of the CI run of commit 7dd9fae.
 
 .. figure:: plots/bands.png
 
-   Figure 1. Frequency against vtune for all 32 codes at slow, typical and fast, extracted core, bands bench in the CI run of commit 45c4f23. The grey band is 1.85 to 2.15 GHz.
+   Figure 1. Frequency against vtune for all 32 codes at slow, typical and fast, extracted core, bands bench in the CI run of commit 7dd9fae. The grey band is 1.85 to 2.15 GHz.
 
 .. figure:: plots/kvco.png
 
-   Figure 2. Kvco at 0.6 V against code at slow, typical and fast, extracted core, bands bench in the CI run of commit 45c4f23, with the 30 and 150 MHz/V limits.
+   Figure 2. Kvco at 0.6 V against code at slow, typical and fast, extracted core, bands bench in the CI run of commit 7dd9fae, with the 30 and 150 MHz/V limits.
 
 7. Wake-up
 ==========
@@ -314,7 +314,7 @@ ten fixed-seed mismatch samples and reads 0.755 to 0.781 V, settled within
 
 .. figure:: plots/wake.png
 
-   Figure 3. Wake-up with the code retained at the largest and least final amplitude of the wake runs, extracted core, wake bench in the CI run of commit 45c4f23.
+   Figure 3. Wake-up with the code retained at the largest and least final amplitude of the wake runs, extracted core, wake bench in the CI run of commit 7dd9fae.
 
 8. Calibration
 ==============
@@ -369,7 +369,7 @@ en rises at the same phase of ref.
 
 .. figure:: plots/calibration.png
 
-   Figure 4. Calibration at N = 2000 with a 1 MHz reference, model with the typical parameters driven by the logic's RTL, model bench at tt in the CI run of commit 45c4f23.
+   Figure 4. Calibration at N = 2000 with a 1 MHz reference, model with the typical parameters driven by the logic's RTL, model bench at tt in the CI run of commit 7dd9fae.
 
 9. Model
 ========
@@ -568,7 +568,7 @@ which reads 1.2 V, the end of the model's search range, at tt) and the decision'
 logic bench's failures).
 
 The CPU time of each bench is listed below, from the CI run of commit
-45c4f23, against its budget for one run on one core. Each figure is the
+7dd9fae, against its budget for one run on one core. Each figure is the
 wall time of that run's folder while the other runs shared the eight cores.
 
 .. list-table::
@@ -582,50 +582,49 @@ wall time of that run's folder while the other runs shared the eight cores.
    * - bands
      - 32 codes at five tuning levels, 10 ns each
      - 8 min a corner
-     - 7.6 to 8.0 min
+     - 9.2 to 10.4 min
    * - first
      - Whole circuit, 10 MHz reference, N = 185, 0.37 us
      - 5 min a corner
-     - 1.6 to 2.0 min
+     - 1.8 to 2.4 min
    * - search
      - Whole circuit, 20 MHz reference, N = 94, typical only
      - 12 min
-     - 4.2 min
+     - 4.9 min
    * - wake
      - Eight codes, 110 ns each, at -40 and 85 C
      - 2.5 min a run
-     - 2.7 to 3.6 min
+     - 3.6 to 4.6 min
    * - startup
      - Code 31, one mismatch sample
      - 1.5 min a sample
-     - 0.37 to 0.39 min
+     - 0.42 to 0.56 min
    * - supply and sleep
      - Active at typical, power-down at fast
      - 4 min together
-     - 2.7 and 0.5 min
+     - 3.7 and 0.6 min
    * - model
      - 62 transistor runs and the model with the logic
      - 5 min a corner
-     - 3.5 to 3.6 min
+     - 4.4 to 4.7 min
    * - drawn core
      - DRC, LVS, extraction and core_top
      - 10 min in all
-     - under 0.5 min
+     - under 0.6 min
    * - logic bench and flow
      - Flow (in the build, two threads), logic bench, logic_cases
      - 10 min in all
-     - 1.6, 1.1 and 1.1 min
+     - 1.9, 1.7 and 1.6 min
    * - planted faults
      - supply at tt, LVS, model at three corners, logic bench
      - 25 min in all
-     - 2.8, 0.1, 10.9 and 1.1 min
+     - 3.3, 0.2, 13.9 and 1.3 min
 
-The whole CI run (`time .ci/run` on a clean clone, 8 cores) took 20 min 42 s of
-wall time and 92.1 core-minutes of user CPU, against 30 minutes and 150
-core-minutes. A second clean-clone run, of commit 800bfc1, gave the same
-figures and took 23 min 23 s and 106.0 core-minutes, and a third, of commit
-3cfe022, 25 min 7 s and 111.7 core-minutes, with every run 10 to 23 % longer
-in the second (bands 9.2 to 9.8 min a corner, wake 3.5 to 4.1 min a run). wake
-stays over its own budget, and bands reaches past its own in the slower run.
-Both take the time from the unused budgets of first and search, which stands
-in signoff/pending.
+The whole CI run (`time .ci/run` on a clean clone of commit 7dd9fae, 8
+cores) took 26 min 18 s of wall time and 117.6 core-minutes of CPU (115.7
+user, 1.9 system), against 30 minutes and 150 core-minutes. Four earlier
+clean-clone runs of these benches took 20 min 42 s to 25 min 7 s and 92.1 to
+111.7 core-minutes, so one run's CPU figures vary by about a quarter on this
+machine. wake, bands, and supply with sleep are over their own budgets in
+this run, and they take the time from the unused budgets of first and
+search, which stands in signoff/pending.

@@ -67,7 +67,7 @@ span and Kvco rows are judged by the bands bench; the in-band calibration row
 needed the model, which was not built then. The gate bias point was the lever
 left, and with the gate bias at vdd / 12 and the offset of note 1.10 the model's
 calibration at N = 2000 now ends at 0.55 to 0.69 V (calibration_in_band, CI
-run of commit 45c4f23).
+run of commit 7dd9fae).
 
 1.5 Power-down current over its limit at fast
 ---------------------------------------------

@@ -58,7 +58,7 @@ The supply current in power-down is measured at the fast corner (ff, 1.32 V,
 its own sense source in the sleep bench, and the figures are averages over
 30 to 40 ns of a transient that starts with the logic reset and en low. The
 table below gives the sleep bench at the fast corner in the CI run of commit
-45c4f23, with the core as its extraction, the logic as its routed netlist
+7dd9fae, with the core as its extraction, the logic as its routed netlist
 from the OpenROAD flow and the other blocks as schematics.
 
 .. list-table::

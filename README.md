@@ -50,7 +50,7 @@ with its parameter files in `model/`, the logic's OpenROAD set-up is in
 ## 2. Results
 
 Every figure below comes from the CI run of `make test` on a clean clone
-(`signoff run` of both configurations in the `.ci/run` of commit 45c4f23), on
+(`signoff run` of both configurations in the `.ci/run` of commit 7dd9fae), on
 the extracted core with the buffer, prescaler and bank drivers as schematics
 and the logic co-simulated or as its routed standard-cell netlist.
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast
@@ -220,27 +220,27 @@ of each run in the CI run, with the other runs sharing the machine.
 
 | Bench | Runs | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 8 min a corner | 8.0 min | 7.6 min | 7.9 min |
-| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 5 min a corner | 1.9 min | 1.6 min | 2.0 min |
-| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 12 min | 4.2 min | | |
-| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 2.5 min a run | 3.3 and 3.0 min | 3.0 and 2.7 min | 3.6 and 3.6 min |
-| startup | Same chain at code 31, 10 mismatch samples | 1.5 min a sample | 0.37 to 0.39 min a sample | | |
-| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4 min together | 2.7 min | | 0.5 min |
-| model | 62 runs of the core with its buffer, the fit, and the model with the logic's RTL | 5 min a corner | 3.6 min | 3.5 min | 3.6 min |
+| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 8 min a corner | 10.2 min | 9.2 min | 10.4 min |
+| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 5 min a corner | 2.1 min | 1.8 min | 2.4 min |
+| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 12 min | 4.9 min | | |
+| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 2.5 min a run | 4.0 and 3.8 min | 4.0 and 3.6 min | 4.6 and 4.3 min |
+| startup | Same chain at code 31, 10 mismatch samples | 1.5 min a sample | 0.42 to 0.56 min a sample | | |
+| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4 min together | 3.7 min | | 0.6 min |
+| model | 62 runs of the core with its buffer, the fit, and the model with the logic's RTL | 5 min a corner | 4.6 min | 4.4 min | 4.7 min |
 | buffer_loop, noise | .ac loop gain, .noise with a Leeson estimate | | under 0.2 min | under 0.2 min | under 0.2 min |
-| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 10 min with the flow and logic bench | 1.1 min | | |
-| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.1 min | | |
-| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.6 min | | |
-| caytune_core | DRC, LVS, extraction and core_top | 10 min | 0.5 min in all | | |
-| faults | Supply with inverting drivers; LVS of the faulty layout; model with a wrong bank unit; logic bench with the decision inverted | 25 min | 2.8, 0.1, 3.7 and 1.1 min | 3.6 min (model) | 3.6 min (model) |
+| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 10 min with the flow and logic bench | 1.6 min | | |
+| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.7 min | | |
+| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.9 min | | |
+| caytune_core | DRC, LVS, extraction and core_top | 10 min | 0.6 min in all | | |
+| faults | Supply with inverting drivers; LVS of the faulty layout; model with a wrong bank unit; logic bench with the decision inverted | 25 min | 3.3, 0.2, 4.5 and 1.3 min | 4.6 min (model) | 4.8 min (model) |
 
 The times are the wall time of each run folder of that CI run, from its deck to
-its last log, while the other runs shared the 8 cores; signoff reports no CPU
-time for each run. wake is over its own budget by up to 1.1 min a run, and
-bands sits at its 8 min here but took 9.2 to 9.8 min in the later run of
-commit 800bfc1. They take that from the unused budgets of first and search,
-and the whole run stays at 92.1 to 111.7 of the 150 core-minutes
-(signoff/pending).
+its last log, while the other runs shared the 8 cores (the flow's from its
+first to its last file in `build/flow`); signoff reports no CPU time for each
+run. wake is over its own budget by up to 2.1 min a run, bands by up to 2.4
+min a corner, and supply with sleep by 0.3 min. They take that from the unused
+budgets of first and search, and the whole run stays at 117.6 of the 150
+core-minutes (signoff/pending).
 
 Each bench's accuracy settings come from a recorded comparison against a
 tighter run (`doc/cpu.rst`). The decision, settling, band-table, merge, model-fit,
@@ -277,23 +277,15 @@ writes `doc/cal_sweep.rst`. The last sweep (`make cal-sweep
 CORNER_JOBS=7`) landed every N in band at every point.
 
 The whole CI run (`.ci/run`, with the build and the flow, the unit tests and
-both `signoff run`s) took 20 min 42 s of wall time and 92.1 core-minutes of
-user CPU (`time .ci/run`) on a clean clone of commit 45c4f23 with 8 cores.
-Both verdicts were as expected: SIGNOFF OPEN for caytune, with only the
-search rule margin failing and pending, and SIGNOFF PASS for caytune_core.
-An earlier clean-clone run of commit 10fe9eb, before the model bench's Kvco
-step and calibration phase were changed, took 21 min 10 s and 92.5
-core-minutes, with the same figures outside the model rows. A later run on a
-clean clone of commit 800bfc1, which changed only a report parser's
-structure, the model's declarations and documents, gave an identical
-values.csv and the same verdicts, but took 23 min 23 s and 106.0
-core-minutes: every run folder took 10 to 23 % longer than in the run of
-45c4f23 (bands 9.2 to 9.8 min a corner, wake 3.5 to 4.1 min a run, model 3.6
-to 3.9 min a corner), so the CPU figures of one run on this machine vary by
-that much. The last clean-clone run, of commit 3cfe022 (bands and the model
-tables sharing their circuit in benches/lib/band_chain.spice), again gave an
-identical values.csv and the same verdicts in 25 min 7 s and 111.7
-core-minutes.
+both `signoff run`s) took 26 min 18 s of wall time and 117.6 core-minutes
+(115.7 user and 1.9 system, `time .ci/run`) on a clean clone of commit 7dd9fae
+with 8 cores. Both verdicts were as expected: SIGNOFF OPEN for caytune, with
+only the search rule margin failing and pending, and SIGNOFF PASS for
+caytune_core. Four earlier clean-clone runs of these benches on this machine
+(three with identical figures, the first before a change to the model bench's
+Kvco step) took 20 min 42 s to 25 min 7 s and 92.1 to 111.7 core-minutes of
+user CPU, so the CPU figures of one run here vary by about a quarter from run
+to run.
 
 Where the specification and the design review are satisfied, and what is not
 met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
