@@ -21,7 +21,9 @@ class TableError(ValueError):
     pass
 
 
-def parse(text, amplitudes=None):
+def parse(text, amplitudes=None, required=None):
+    """{(code, level): MHz} of a table; required lists the (code, level)
+    entries that must appear, every code at every level unless given."""
     table = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -48,7 +50,9 @@ def parse(text, amplitudes=None):
         table[code, level] = freq
         if amplitudes is not None:
             amplitudes[code, level] = amp
-    missing = [(code, level) for code in CODES for level in LEVELS if (code, level) not in table]
+    if required is None:
+        required = [(code, level) for code in CODES for level in LEVELS]
+    missing = [(code, level) for code, level in required if (code, level) not in table]
     if missing:
         raise TableError(f"{len(missing)} entries missing, first code {missing[0][0]} at {missing[0][1]} V")
     return table

@@ -18,12 +18,13 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bandtable  # noqa: E402
 import settling  # noqa: E402
 import wrdata  # noqa: E402
 
 INDUCTANCE = 4.0e-9
 SERIES_R = 2 * 2.513
-LEVELS = (0.3, 0.55, 0.6, 0.65, 0.9)
+LEVELS = bandtable.LEVELS
 MIDDLE = 2
 FIT_CODES = (0, 1, 2, 4, 8, 16, 31)
 
@@ -46,30 +47,18 @@ class FitError(ValueError):
 # ----------------------------------------------------------------------------
 
 def read_table(path):
-    """{(code, level): (hertz, peak)} from 'band CODE LEVEL MHZ PEAK' lines."""
-    table = {}
-    with open(path) as lines:
-        for number, line in enumerate(lines, 1):
-            words = line.split()
-            if not words:
-                continue
-            if words[0] != "band" or len(words) != 5:
-                raise FitError(f"{path}:{number}: not a band line: {line.strip()}")
-            try:
-                code, level = int(words[1]), float(words[2])
-                mhz, peak = float(words[3]), float(words[4])
-            except ValueError:
-                raise FitError(f"{path}:{number}: unreadable number: {line.strip()}")
-            if not (math.isfinite(mhz) and math.isfinite(peak)) or mhz <= 0 or peak <= 0:
-                raise FitError(f"{path}:{number}: no oscillation: {line.strip()}")
-            table[(code, round(level, 3))] = (mhz * 1e6, peak)
-    missing = [(code, level) for code in FIT_CODES for level in LEVELS
-               if (code, level) not in table]
-    missing += [(code, LEVELS[MIDDLE]) for code in range(32)
-                if (code, LEVELS[MIDDLE]) not in table]
-    if missing:
-        raise FitError(f"{path}: runs missing for (code, level) {missing[:4]}")
-    return table
+    """{(code, level): (hertz, peak)} from 'band CODE LEVEL MHZ PEAK' lines,
+    read by bandtable.parse with the runs that the fit and the judgement need."""
+    with open(path) as handle:
+        text = handle.read()
+    required = [(code, level) for code in FIT_CODES for level in LEVELS]
+    required += [(code, LEVELS[MIDDLE]) for code in range(32) if code not in FIT_CODES]
+    peaks = {}
+    try:
+        table = bandtable.parse(text, peaks, required)
+    except bandtable.TableError as error:
+        raise FitError(f"{path}: {error}") from None
+    return {key: (mhz * 1e6, peaks[key]) for key, mhz in table.items()}
 
 
 def capacitance(hertz, inductance=INDUCTANCE):
