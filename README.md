@@ -285,7 +285,10 @@ caytune_core. Four earlier clean-clone runs of these benches on this machine
 (three with identical figures, the first before a change to the model bench's
 Kvco step) took 20 min 42 s to 25 min 7 s and 92.1 to 111.7 core-minutes of
 user CPU, so the CPU figures of one run here vary by about a quarter from run
-to run.
+to run. A later clean-clone run, of commit cad02c0, which changed only
+how the model fit reads its transistor table, gave an identical values.csv
+and the same verdicts in 24 min 50 s and 113.0 core-minutes (111.3 user, 1.7
+system).
 
 Where the specification and the design review are satisfied, and what is not
 met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
