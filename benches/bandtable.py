@@ -90,6 +90,13 @@ def span_steps(table):
     return worst
 
 
+def split(table):
+    """Least and largest fraction of a band's 0.3 to 0.9 V tuning below 0.6 V."""
+    fractions = [(table[code, 0.3] - table[code, 0.6]) / (table[code, 0.3] - table[code, 0.9])
+                 for code in CODES]
+    return min(fractions), max(fractions)
+
+
 def kvco(table):
     """Tuning gain at 0.6 V, positive when frequency falls as vtune rises."""
     gains = [(table[code, 0.55] - table[code, 0.65]) / 0.1 for code in CODES]
@@ -139,9 +146,11 @@ def rule(table, n_range=N_RANGE):
 def figures(table, amplitudes=None):
     low, high = coverage(table)
     gain_min, gain_max = kvco(table)
+    split_min, split_max = split(table)
     misses, margin = rule(table)
     results = {"cover_low": low, "cover_high": high, "span_steps": span_steps(table),
                "kvco_min": gain_min, "kvco_max": gain_max,
+               "split_min": split_min, "split_max": split_max,
                "rule_misses": misses, "rule_margin_mhz": margin}
     if amplitudes is not None:
         results["amp_min"] = min(amplitudes.values())

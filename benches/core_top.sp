@@ -12,6 +12,8 @@ ven     enr   0  {vdd}
 ren     enr   en 1k
 vtune   vtr   0  0.3
 rtune   vtr   vt 1k
+vmid    vmr   0  0.6
+rmid    vmr   vm 100
 * code 0: every bit low
 vb0     b0    0  0
 vb1     b1    0  0
@@ -20,7 +22,7 @@ vb3     b3    0  0
 vb4     b4    0  0
 
 xref    iref  vdd vdd                                  bench_reference
-xcore   outp outn iref en vt b0 b1 b2 b3 b4 vdd 0      caytune_core
+xcore   outp outn iref en vt vm b0 b1 b2 b3 b4 vdd 0   caytune_core
 xind    outp outn vdd                                  caytune_inductor
 xbuf    outp outn en clk vdd 0                         caytune_buffer
 cclk    clk   0  10f

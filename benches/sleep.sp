@@ -46,6 +46,11 @@ vset    set_s   0       0.6
 rset    set_s   vtune   1k
 cfilter vtune   0       10p
 
+* The hold reference is chip current too, so it is sensed.
+vmid    vmid_s  0       0.6
+rmid    vmid_s  vmid_r  100
+vvmid   vmid_r  vmid    0
+
 ven     en_s    0       0
 ren     en_s    en_in   1k
 xenbuf  en      en_in   vdd 0                                          sg13g2_buf_2
@@ -57,7 +62,7 @@ xenbuf  en      en_in   vdd 0                                          sg13g2_bu
 * These are the instances of caytune_vco, placed one by one so that each
 * block's supply can be sensed. A unit test compares them with the
 * subcircuit. The varactor's wells leak into vtune, which is sensed too.
-xcore      outp outn iref en vtune_core b0 b1 b2 b3 b4 vdd_core 0          caytune_core
+xcore      outp outn iref en vtune_core vmid b0 b1 b2 b3 b4 vdd_core 0     caytune_core
 vvtune     vtune_core vtune 0
 xinductor  outp outn vdd_tap                                           caytune_inductor
 xbuffer    outp outn en clk vdd_buffer 0                               caytune_buffer
@@ -74,14 +79,14 @@ cdivload div8_load 0    2f
 vlclk   div8    lclk    0
 
 .save i(vdd) i(viref) i(vlogic) i(vdrivers) i(vcore) i(vtap) i(vvtune)
-+     i(vbuffer) i(vdivider) v(clk) v(div8)
++     i(vvmid) i(vbuffer) i(vdivider) v(clk) v(div8)
 
 .control
 set num_threads=1
 tran 1n 40n 0 1n
 
 * A failed measure keeps its old value, so each starts from an impossible one.
-foreach name supply reference logic drivers core tap varactor buffer divider clkmax divmax
+foreach name supply reference logic drivers core tap varactor hold buffer divider clkmax divmax
   let $name = 10
 end
 meas tran supply    avg i(vdd)       from=30n to=40n
@@ -91,13 +96,14 @@ meas tran drivers   avg i(vdrivers)  from=30n to=40n
 meas tran core      avg i(vcore)     from=30n to=40n
 meas tran tap       avg i(vtap)      from=30n to=40n
 meas tran varactor  avg i(vvtune)    from=30n to=40n
+meas tran hold      avg i(vvmid)     from=30n to=40n
 meas tran buffer    avg i(vbuffer)   from=30n to=40n
 meas tran divider   avg i(vdivider)  from=30n to=40n
 meas tran clkmax    max v(clk)       from=30n to=40n
 meas tran divmax    max v(div8)      from=30n to=40n
 
 let failed = 0
-foreach name supply reference logic drivers core tap varactor buffer divider clkmax divmax
+foreach name supply reference logic drivers core tap varactor hold buffer divider clkmax divmax
   if abs($name) > 5
     let failed = 1
   end
@@ -119,8 +125,11 @@ end
 * with vdd. The tank's tap feeds the pair, and what passes the pair leaks
 * through the tail's mirror. The core's own vdd pin feeds the bank's switch
 * bias, the tail's enable inverter and the varactor's wells, which leak into
-* vtune. The fixtures (enable buffer, input loads) stay in the total.
-let idd_ua       = (reference - supply)*1e6
+* vtune. The fixtures (enable buffer, input loads) stay in the total. The
+* figure adds what the varactor's bias draws from the hold reference, whichever
+* way it flows.
+let vmid_ua      = abs(hold)*1e6
+let idd_ua       = (reference - supply)*1e6 + vmid_ua
 let logic_ua     = logic*1e6
 let drivers_ua   = drivers*1e6
 let tail_ua      = (reference + tap)*1e6
@@ -128,7 +137,7 @@ let varactor_ua  = varactor*1e6
 let bank_ua      = (core - varactor)*1e6
 let buffer_ua    = buffer*1e6
 let prescaler_ua = divider*1e6
-let fixtures_ua  = idd_ua - logic_ua - drivers_ua - tail_ua - varactor_ua - bank_ua
+let fixtures_ua  = idd_ua - vmid_ua - logic_ua - drivers_ua - tail_ua - varactor_ua - bank_ua
 +                  - buffer_ua - prescaler_ua
 print idd_ua
 print logic_ua
@@ -136,6 +145,7 @@ print drivers_ua
 print tail_ua
 print bank_ua
 print varactor_ua
+print vmid_ua
 print buffer_ua
 print prescaler_ua
 print fixtures_ua

@@ -13,8 +13,10 @@ Caytune is a 1.9 to 2.1 GHz LC VCO for the integer-N synthesizer of a
 duty-cycled SG13G2 receiver with a 1 MHz reference and N from 1900 to 2100.
 An NMOS cross-coupled pair on a centre-tapped 4 nH inductor (Q 10, lumped,
 outside the drawn core) is tuned coarsely by a five-bit binary-weighted
-cap_cmim bank and finely by a pair of PMOS inversion-mode varactors, whose
-gates are biased at vdd / 12 through rppd while the VCO runs. The tail current
+cap_cmim bank and finely by a pair of PMOS inversion-mode varactors. Their
+gates are biased through rppd from a PMOS replica whose source sits on the
+hold reference vmid (0.6 V), so that at vtune = 0.6 V every varactor sits at
+the replica's inversion level over process, supply and temperature. The tail current
 follows the band, from 2.4 mA at code 0 to 3.8 mA at code 31 in 0.2 mA steps
 every fourth code, because the tank's loss grows as the band falls.
 
@@ -76,6 +78,9 @@ The VCO's ports are listed below.
    * - vtune
      - in
      - Tuning voltage, 0.3 to 0.9 V; the frequency falls as vtune rises
+   * - vmid
+     - in
+     - Hold reference, 0.6 V, the level that the logic's hold puts on vtune; feeds the varactor bias replica, at most 120 uA with en high and 10 nA in power-down
    * - b0 to b4
      - in
      - Bank code; a set bit adds capacitance, and b2 to b4 also step the tail current
@@ -199,6 +204,8 @@ eight corners of the supply and temperature range with both process corners.
      - 100 uA from a PMOS mirror on vdd
    * - Tuning voltage vtune
      - 0.3 to 0.9 V
+   * - Hold reference vmid
+     - 0.6 V through at most 100 ohm, the same source that the hold switch puts on vtune; its noise reaches the frequency as vtune's does (section 6.1)
    * - Reference clock
      - 1 MHz, N from 1900 to 2100
    * - Corners of the sign-off
@@ -263,9 +270,14 @@ after 4 ns. The coverage, span and Kvco at each corner are listed below.
 The frequency falls as vtune rises. Kvco is largest at code 0 and least at
 code 31, because it scales with the cube of the frequency. Applying the
 search to each corner's table for every N from 1900 to 2100 leaves no N
-outside its chosen band (rule_misses 0). On the corner grid of `make
-corners` (doc/corners.rst) the covered range at ff reaches down to 1843 to
-1847 MHz, a margin of 3 to 7 MHz to the 1850 MHz limit.
+outside its chosen band (rule_misses 0). The split, the fraction of a band's
+0.3 to 0.9 V tuning that lies below 0.6 V, is 0.530 to 0.552 at typical, and
+the project rows hold it within 0.05 of that at every corner. On the corner
+grid of `make corners` (doc/corners.rst, thirteen points with the skewed
+process corners) the split is 0.493 to 0.596, the search margin 5.25 to
+7.96 MHz, the covered range reaches down to 1834 to 1838 MHz at the points
+with bcs passives and up to 2160 to 2168 MHz at those with wcs passives, and
+Kvco is at most 139.2 MHz/V.
 
 Figures 1 to 4 are drawn by scripts/datasheet_plots.py from the run folders
 of the CI run of commit 7dd9fae.
@@ -277,6 +289,100 @@ of the CI run of commit 7dd9fae.
 .. figure:: plots/kvco.png
 
    Figure 2. Kvco at 0.6 V against code at slow, typical and fast, extracted core, bands bench in the CI run of commit 7dd9fae, with the 30 and 150 MHz/V limits.
+
+6.1 Varactor bias
+-----------------
+
+The varactor gates are biased through their rppd resistors from a node held
+by a replica: a PMOS with the varactor's length and n-well, its source on
+vmid and its gate and drain on the bias node, carrying about 36 uA from a
+1:1 weak-inversion mirror set by an rppd from vdd. At vtune = vmid the
+varactors sit at the replica's inversion level whatever the threshold, so the
+tuning window stays centred on 0.6 V. The mirror draws the replica's whole
+current from vmid, and in power-down footer switches open both of its legs,
+so vmid then feeds only leakage. The varactor_bias bench runs the varactor
+cell with its generator in the extracted core, with the tail off, from
+power-down through en; its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Bias level, en high
+     - 99.3 mV
+     - 64.1 mV
+     - 137.3 mV
+   * - Gate error 80 ns after en (row: at most 20 mV)
+     - 0.005 mV
+     - 4.44 mV
+     - under 0.001 mV
+   * - vmid current, en high (row: at most 120 uA)
+     - 35.9 uA
+     - 22.8 uA
+     - 52.0 uA
+   * - vmid current in power-down (row: at most 10 nA)
+     - 0.017 nA
+     - 0.001 nA
+     - 0.68 nA
+   * - Generator current, vdd and vmid (row: at most 120 uA)
+     - 78.0 uA
+     - 53.3 uA
+     - 107.7 uA
+   * - Generator noise at 1 MHz (row: at most 5 nV/sqrt(Hz))
+     - 7.83 nV/sqrt(Hz)
+     - 6.82 nV/sqrt(Hz)
+     - 8.33 nV/sqrt(Hz)
+   * - vmid's 100 ohm source at the gates, 1 MHz
+     - 1.31 nV/sqrt(Hz)
+     - 1.10 nV/sqrt(Hz)
+     - 1.46 nV/sqrt(Hz)
+
+The generator's noise is over its project row of 5 nV/sqrt(Hz) and stands in
+signoff/pending (doc/failures.rst 1.25). Noise on vmid reaches the gates at
+unity gain and moves the frequency exactly as vtune does, so the noise
+required of the hold reference is given as a sensitivity equal to Kvco:
+L(1 MHz) = 20 log10(Kvco v / (sqrt(2) x 1 MHz)) for a density v on vmid. At
+the largest Kvco, 124.8 MHz/V at typical, 1 nV/sqrt(Hz) on vmid gives
+-141.1 dBc/Hz at 1 MHz.
+
+The phase-noise estimate of the noise bench sums four terms at 1 MHz: the
+tank's noise current (Leeson, no flicker corner), each gate's rppd, the
+generator and vmid's source, the last three through the bench's own Kvco at
+code 16 and 0.6 V (90.6, 104.5 and 86.7 MHz/V at typical, slow and fast).
+The terms are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term (dBc/Hz at 1 MHz)
+     - tt
+     - slow
+     - fast
+   * - Tank
+     - -123.8
+     - -123.5
+     - -123.7
+   * - Gate resistors
+     - -128.5
+     - -127.9
+     - -128.5
+   * - Bias generator
+     - -126.0
+     - -125.9
+     - -125.8
+   * - vmid's 100 ohm source
+     - -141.6
+     - -141.8
+     - -140.9
+   * - pn_1mhz, sum
+     - -120.9
+     - -120.6
+     - -120.7
 
 7. Wake-up
 ==========
@@ -532,14 +638,18 @@ doc/power_down.rst.
 11. Layout
 ==========
 
-The core measures 197.4 x 384.9 um. It is placed by one Magic script,
-layout/caytune_core.tcl, with the kit's device generators, and every size is
-read from the netlisted leaf cells. The rows run from the tail mirror at the
-bottom, through the varactor's resistors and bias divider, the varactor pair
-on the centre line and the cross-coupled pair, to the bank bit by bit with
-bit 0 nearest the MIM arrays, each bit's two halves mirrored about the centre
-line. The pair and the tail mirror are interdigitated with dummies at both
-ends. outp and outn run as TopMetal1 spines over the outer MIM columns,
+The core measures 202.4 x 352.1 um (71265 um2). It is placed by one Magic
+script, layout/caytune_core.tcl, with the kit's device generators, and every
+size is read from the netlisted leaf cells. The rows run from the tail mirror
+at the bottom, through the varactor bias (its sink mirror, enable inverter,
+reference resistor and footers) and the gate resistors, the varactor pair
+with its replica on the centre line, and the cross-coupled pair, to the bank
+bit by bit with bit 0 nearest the MIM arrays, each bit's two halves mirrored
+about the centre line. The replica is split into two halves placed outside
+the varactor pair in the same n-well, with the varactors' 3 um fingers and
+1 um length in the same orientation and a dummy at each end of the row. The
+pair, the tail mirror and the varactor bias's mirror are interdigitated with
+dummies at both ends. outp and outn run as TopMetal1 spines over the outer MIM columns,
 mirrored about the centre line, to the inductor's pins at the top edge.
 
 The core passes the kit's KLayout DRC deck, netgen LVS against

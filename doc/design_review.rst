@@ -12,8 +12,10 @@ Caytune design review
 The plan was reviewed before design work by working concrete cases through
 it. Each finding below gives its failing case, severity, fix and the test or
 run that covers it. DR-1 to DR-9 come from the first review, DR-10 to DR-13
-from a second reading of the logic's sequences, and DR-14 to DR-24 from the
-review of the first cut and of the revised plan.
+from a second reading of the logic's sequences, DR-14 to DR-24 from the
+review of the first cut and of the revised plan, and DR-25 to DR-27 and DR-29
+to DR-32 from the review of the work beyond the specification (the tuning
+window, the coverage, the skewed corners and the CPU table).
 
 1.1 First review
 ----------------
@@ -182,3 +184,55 @@ followed it, are listed below.
      - With ref held low inside the bit-3 window at N = 2000, the saturated count kept the bit and the search ended at 11000 with done high.
      - A count whose eleven bits are all set (1024 + limit cycles, more than twice a real window) is discarded, and that bit waits for the next ref edge and counts two periods again. recal is read as a level at the wake.
      - Stall cases in the logic bench and in tests/logic/caytune_cal_tb.sv (logic_bench and logic_cases).
+
+1.5 Review of the work beyond the specification
+-----------------------------------------------
+
+The findings on the tuning window, the coverage, the skewed corners and the
+CPU table are listed below. DR-28 and DR-33 concern the model's clock and the
+drawn buffer and prescaler, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 30 30 24
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-25
+     - high
+     - At sf, 1.08 V, 85 C with wcs passives the split is 0.70 to 0.81 and eleven values of N end in a band that cannot reach them (rule_margin_mhz -2.85), because the gates at vdd / 12 put the C-V centre near vdd / 12 + |Vthp|.
+     - The gates are biased from a PMOS replica with its source on a new port, vmid (0.6 V), so the varactors' inversion level at vtune = 0.6 V follows the threshold. sf, 1.08 V, 85 C (wcs) and fs, 1.32 V, -40 C (bcs) join make corners (doc/failures.rst 1.24).
+     - bands.split_min and bands.split_max (within 0.05 of typical's), rule_misses and rule_margin_mhz at every corner and in make corners.
+   * - DR-26
+     - medium
+     - The bands bench reads code 0 about 4 MHz and code 31 about 2 MHz low against a converged run, while the tables sit about 15 MHz high and cover_low keeps only 3 to 7 MHz at fast.
+     - The fixed capacitors grew from 17.1 to 17.3 um, so both coverage ends keep 8 MHz or more, and the accuracy comparison was repeated against a run at 0.5 ps and reltol 1e-5 (doc/cpu.rst, doc/failures.rst 1.27).
+     - cover_low and cover_high in make corners (doc/corners.rst) and at every CI corner.
+   * - DR-27
+     - medium
+     - The phase-noise estimate leaves out the gate bias and the gate resistors, about 4 dB.
+     - pn_1mhz sums the tank, the gate resistors, the bias generator and vmid's 100 ohm source through the measured Kvco, and prints each term.
+     - noise at every corner, tests/test_leeson.py.
+   * - DR-29
+     - medium
+     - The CPU budgets predate the drawn core, and wake and bands ran over them.
+     - The budgets were rebased on the drawn core's CI run and include the runs of this work.
+     - time .ci/run on a clean clone, each bench's CPU beside its budget in the README.
+   * - DR-30
+     - medium
+     - A replica needs about 100 uA to reach 5 nV/sqrt(Hz), and vmid's own noise had no budget.
+     - The generator may take 120 uA from vdd and vmid together; vmid's noise is printed as its own term, and the datasheet gives vmid's noise requirement as a sensitivity equal to Kvco. The generator's noise stays over its 5 nV/sqrt(Hz) row after three attempts (doc/failures.rst 1.25, signoff/pending).
+     - varactor_bias.generator_nv and source_nv, and the noise bench, at every corner.
+   * - DR-31
+     - medium
+     - At cold, high supply the bias node sits 30 to 75 mV above vss, where a sink from vdd matched to the replica leaves saturation and the difference flows into vmid.
+     - The replica's whole current is drawn from vmid by a 1:1 weak-inversion mirror, so a sink that drops out moves the replica by a few millivolts and no current is steered into vmid.
+     - varactor_bias (bias level, vmid current, generator current) at every corner and every point of make corners.
+   * - DR-32
+     - medium
+     - In power-down a replica whose bias node is clamped to vss draws about seven times its active current from vmid, and the sleep row sees only vdd.
+     - Footer switches open both mirror legs and the bias node is not clamped, so the replica holds it near vmid on leakage alone; a source switch at 0.6 V had too little gate drive (doc/failures.rst 1.26). The sleep figure adds the magnitude of the vmid current.
+     - varactor_bias.vmid_sleep_na (at most 10 nA) at every corner, and sleep at fast with vmid at 0.6 V through 100 ohm.

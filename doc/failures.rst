@@ -217,8 +217,12 @@ On the tables of attempt 3 the best offset chosen separately for every N
 would give 6.53 MHz, but it jumps between 1 and 17 MHz from one N to the
 next, so no offset built from shifts follows it. On the tables of attempt 4,
 N/128 + N/512 misses 9, 28 and 6 values of N, and a constant 8 MHz gives the
-same margins as N/256 + N/1024, which misses none. The row stays open with
-the figure of attempt 4.
+same margins as N/256 + N/1024, which misses none. The row stayed open with
+the figure of attempt 4 until the gates were biased from the replica (1.24).
+With the same offset the margin is then 6.64, 6.90 and 6.63 MHz at typical,
+slow and fast and 5.25 to 7.96 MHz over the thirteen points of make corners
+(bands bench on the extraction, 5 ps, reltol 1e-3), because the split no
+longer moves with temperature, and the row is met.
 
 1.11 Uneven bank steps on the extracted core
 --------------------------------------------
@@ -317,7 +321,11 @@ small, so the logic sees one long clock cycle before any count starts, and the
 decision was right in both runs. No runt was found at any point. The first
 count window opens about 100 ns later, so no figure is moved, but the project row
 asks for a clean div8 from the tank's first crossing, and the miss stays in
-signoff/pending. The three sign-off corners read 0.
+signoff/pending. The three sign-off corners read 0. With the replica bias and
+the 17.3 um fixed capacitors the grid run (doc/corners.rst) still counts one
+glitch at that point with either passive corner, a half-period of 5.59 (wcs)
+and 4.73 (bcs) tank cycles at 19 to 20 ns after enable. It stands under its
+own key, startup-div8-edge, until the drawn buffer and prescaler are judged.
 
 1.18 Model amplitude with one tank loss
 ---------------------------------------
@@ -394,3 +402,81 @@ N = 2000 then ended on code 8 (0.694 V) instead of 9 (0.522 V): the count at
 that N sits one cycle from a band's threshold. Both lie in band. en now
 rises at a set phase after a ref edge, which moves with N over the sweep, so
 the figures no longer depend on what the bench ran before.
+
+1.24 Tuning window moved with the PMOS threshold
+------------------------------------------------
+
+With the gates at vdd / 12 the varactor's C-V centre sat near
+vdd / 12 + |Vthp|, which moves with process, supply and temperature, while
+the search offset assumes a fixed split. On the extracted core at sf,
+1.08 V, 85 C with wcs passives the split was 0.70 to 0.81 and eleven values
+of N ended in a band that cannot reach them (rule_margin_mhz -2.85). The
+gates are now biased by a PMOS replica with the varactor's length and well,
+its source on vmid and its gate and drain on the bias node, carrying a fixed
+current from a 1:1 mirror. At vtune = vmid every varactor then sits at the
+replica's inversion level. Quick tables of codes 0, 16 and 31 (scratch copy
+of the bands deck, reltol 1e-3, 5 ps, schematic, nine points of the grid)
+gave a split of 0.52 to 0.61 with the mirror against 0.41 to 0.80 with the
+divider, and 0.53 to 0.66 with an ideal 40 uA sink, whose fixed current
+suits the cold points less well than the mirror's, which falls when cold.
+
+1.25 Gate bias generator noise over 5 nV/sqrt(Hz)
+-------------------------------------------------
+
+The generator's noise on both gates at 1 MHz, vmid's source excluded, has a
+project limit of 5 nV/sqrt(Hz). In a replica biased by a mirror, the
+replica, the sink and the mirror's input each add about 2qI of current
+noise at the bias node's 1/gm, so the noise falls only as 1/sqrt(I), and
+the 120 uA budget of vdd and vmid together leaves about 55 uA for the
+replica. The attempts are listed below, each at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Generator
+     - Noise
+     - Result
+   * - 1
+     - 1:1 mirror, 47 uA a leg, 144 um replica, 10 um drain-side switch and a clamp (scratch deck of the varactor cell)
+     - 8.29 nV/sqrt(Hz)
+     - replica 5.3, sink 4.7, mirror input 4.0 and switch 1.1 nV/sqrt(Hz); 23 nA from vmid in power-down (1.26)
+   * - 2
+     - replica to an rppd sink of 2.5 um with a footer, no mirror (scratch deck)
+     - 3.68 nV/sqrt(Hz) at 52 uA
+     - the current follows the bias level, 21 to 94 uA over the grid, and the split spread to 0.52 to 0.75 against 0.58 to 0.62 at typical (quick tables as in 1.24), so the search margin would be lost
+   * - 3
+     - 1:1 mirror with footers in place of the switch and clamp (varactor_bias, extracted core)
+     - 7.83 nV/sqrt(Hz) (slow 6.82, fast 8.33)
+     - the design kept
+
+A filter on the mirror's gate would take the mirror input's share out, but a
+pole low enough to matter at 1 MHz settles in 120 ns or more, beyond the 80 ns
+of the settling row. The row stays open in signoff/pending with the figure
+of attempt 3. In the phase-noise estimate the generator's term is
+-124.5 dBc/Hz at typical (noise bench, schematic), within the -110 dBc/Hz row.
+
+1.26 vmid current in power-down through the sink's leakage
+-----------------------------------------------------------
+
+The first generator opened the replica on its drain side with an NMOS switch,
+because a PMOS switch at the replica's source has only 0.6 V of gate drive
+(1.4 kohm at 20 um, typical), and a clamp held the bias node at vss. In
+power-down the replica then fed the leakage of the 80 um sink, whose gate
+sits at vss, and of the switch: 23 nA from vmid at typical and 0.78 uA at
+ff, 1.32 V, 85 C (operating point of the cell, schematic), against 10 nA.
+Both mirror legs now have a 2 um footer switch, and the switch and clamp are
+gone. The replica holds the bias node near vmid on leakage alone, so vmid
+gives under 1 nA at every point (0.68 nA at fast in varactor_bias, extracted
+core), and the bias is back within 5 mV of its level 80 ns after en. Wider
+footers leak more: 4 um gave 4.1 nA at fast and 8 um 9.2 nA.
+
+1.27 Band tables high against the coverage rows
+-----------------------------------------------
+
+The bands tables of the drawn core sat about 15 MHz high: cover_low was 1843
+to 1847 MHz at the fast points of the grid against 1850 MHz, while
+cover_high was 2179 to 2186 MHz at the slow points against 2150 MHz. The
+fixed capacitors were grown from 17.1 to 17.3 um, which moves code 31 down
+by about 10 MHz and the top of the covered range by about 17 MHz, since a
+fixed capacitance moves the frequency as f^3.

@@ -12,8 +12,9 @@ Caytune power-down current
 Power-down is entered when en is low. The tail opens its series switch in
 iref, clamps the mirror gate to vss and opens the foot switches under the
 mirror's sources, so the tank stops and both tank nodes settle at vdd through
-the inductor. The varactor's gate-bias divider is cut
-from vdd. The buffer's first-stage footer opens and a small clamp holds the
+the inductor. The varactor's bias opens both legs of its mirror at their
+footers and its reference resistor from vdd, so the replica draws only
+leakage from vmid and holds the bias node near vmid. The buffer's first-stage footer opens and a small clamp holds the
 stage-1 output at vdd, so clk is held low. Every TSPC stage of the prescaler
 forces its second node low and its output low, so div8 is low and the logic
 receives no clock. The bank drivers keep

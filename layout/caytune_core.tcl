@@ -11,14 +11,16 @@
 # device row has one horizontal Metal3 line a net, over the fingers (straps, in
 # rows of wide fingers) or under the row (buses reached by Metal2 drops), and
 # gate buses over the row; Metal4 trunks join the rows, at the sides or, for
-# the bank's bottom plates, straight under their MIM group; the MIM plates are
-# joined on Metal5 (bottom) and TopMetal1 (top); outp and outn are TopMetal1
-# spines over the outer MIM columns, mirrored about x = 0, that end at the top
-# edge (the inductor's pins). Rows from the bottom: tail mirror, tail switches,
-# tail PMOS, gate resistors, bias divider with its switch, varactors, pair,
-# the bank bit by bit (bias NMOS, switch, bias PMOS; bit 0 nearest the MIM
-# arrays), then the MIM arrays, the
-# fixed caps and the varactors' coupling caps.
+# the bank's bottom plates, straight under their MIM group, and for the
+# varactors' gate bias on x = 0; the MIM plates are joined on Metal5 (bottom)
+# and TopMetal1 (top); outp and outn are TopMetal1 spines over the outer MIM
+# columns, mirrored about x = 0, that end at the top edge (the inductor's
+# pins). Rows from the bottom: tail mirror, tail switches, tail PMOS, the
+# replica's sink mirror, its enable inverter and reference switch, reference
+# resistor with the mirror footers, gate resistors, varactors with
+# the replica, pair, the bank bit by bit (bias NMOS, switch, bias PMOS; bit 0
+# nearest the MIM arrays), then the MIM arrays, the fixed caps and the
+# varactors' coupling caps.
 
 set root [pwd]
 set xs   $root/build/xschem
@@ -72,9 +74,11 @@ set MR    [netsize caytune_tail MR]
 set MV    [netsize caytune_varactor MVP]    ;# MVN is the same
 set RV    [capsize caytune_varactor RP]     ;# rppd w l (RN the same)
 set CC    [capsize caytune_varactor CCP]    ;# coupling MIM (CCN the same)
-set RB1   [capsize caytune_varactor RB1]    ;# bias divider, upper rppd
-set RB2   [capsize caytune_varactor RB2]    ;# bias divider, lower rppd
-set MBS   [netsize caytune_varactor MBS]    ;# divider switch
+set MREP  [netsize caytune_varactor MRA]    ;# replica (MRB the same)
+set MREF  [netsize caytune_varactor MREF]   ;# sink mirror (MSK the same)
+set RREF  [capsize caytune_varactor RREF]   ;# reference rppd
+set MFV   [netsize caytune_varactor MFR]    ;# mirror footers (MF the same)
+set MBS   [netsize caytune_varactor MBS]    ;# reference switch
 set MIPV  [netsize caytune_varactor MIP]    ;# enable inverter
 set MINV  [netsize caytune_varactor MIN]
 set CF    [capsize caytune_bank CF1]        ;# fixed MIM (CF2 the same)
@@ -144,14 +148,17 @@ proc findlab {lab} {
     return [list [lindex $b 0] [lindex $b 1]]
 }
 # returns a dict: bbox (absolute), stripes (x list), sy (stripe y), gx gy (gate pad),
-# for rppd: r1 r2 (x y each)
+# for rppd: r1 r2 (x y each); kind rppd90 is an rppd turned 90 degrees clockwise
 proc device {kind params x y} {
     global GEO NINST
     incr NINST
     set name I$NINST
+    set turn [expr {$kind eq "rppd90"}]
+    if {$turn} {set kind rppd}
     box 0 0 0 0
     magic::gencell sg13g2::$kind $name {*}$params
     select cell $name
+    if {$turn} {rotate 90}
     set bb [box values]
     set mx [g [expr {$x - [lindex $bb 0]}]]; set my [g [expr {$y - [lindex $bb 1]}]]
     if {$mx >= 0} {move e ${mx}um} else {move w [g [expr {-$mx}]]um}
@@ -166,9 +173,15 @@ proc device {kind params x y} {
     set dy [expr {[lindex $bb 1] - [lindex $cb 1]}]
     set d [dict create name $name bbox $bb kind $kind]
     if {$kind eq "rppd"} {
-        lassign [findlab R1] ax ay; lassign [findlab R2] bx by
-        dict set d r1 [list [expr {$ax + $dx}] [expr {$ay + $dy}]]
-        dict set d r2 [list [expr {$bx + $dx}] [expr {$by + $dy}]]
+        foreach r {r1 r2} lab {R1 R2} {
+            lassign [findlab $lab] ax ay
+            if {$turn} {
+                set at [list [expr {[lindex $bb 0] + $ay - [lindex $cb 1]}] [expr {[lindex $bb 1] + [lindex $cb 2] - $ax}]]
+            } else {
+                set at [list [expr {$ax + $dx}] [expr {$ay + $dy}]]
+            }
+            dict set d $r $at
+        }
     } elseif {$kind eq "cap_cmim"} {
     } else {
         set nf [dict get $params nf]
@@ -272,7 +285,7 @@ proc row {items nwell {sdorder {}} {gorder {}}} {
     set ws {}
     foreach it $items {
         lassign $it kind params
-        if {$kind eq "rppd"} {set ws {}; break}
+        if {[string match rppd* $kind]} {set ws {}; break}
         if {[lsearch $ws [dict get $params w]] < 0} {lappend ws [dict get $params w]}
     }
     set strap [expr {[llength $ws] == 1 && [lindex $ws 0] >= 1.5 && $ns * 0.6 <= [lindex $ws 0] - 0.3}]
@@ -317,7 +330,7 @@ proc row {items nwell {sdorder {}} {gorder {}}} {
     foreach it $items d $devs {
         lassign $it kind params gnet snets
         set wfin [dict get $params w]
-        if {$kind eq "rppd"} {
+        if {[string match rppd* $kind]} {
             lassign [dict get $d r1] x1 y1; lassign [dict get $d r2] x2 y2
             lappend xs($gnet) $x1
             lappend xs([lindex $snets 0]) $x2
@@ -422,11 +435,13 @@ proc devheight {kind params} {
     set key "$kind $params"
     if {![dict exists $HCACHE $key]} {
         box 0 0 0 0
-        magic::gencell sg13g2::$kind probe {*}$params
+        magic::gencell sg13g2::[string map {rppd90 rppd} $kind] probe {*}$params
         select cell probe
         set b [box values]
         delete
-        dict set HCACHE $key [list [expr {[lindex $b 3] - [lindex $b 1]}] [expr {[lindex $b 2] - [lindex $b 0]}]]
+        set hw [list [expr {[lindex $b 3] - [lindex $b 1]}] [expr {[lindex $b 2] - [lindex $b 0]}]]
+        if {$kind eq "rppd90"} {set hw [lreverse $hw]}
+        dict set HCACHE $key $hw
     }
     return [dict get $HCACHE $key]
 }
@@ -479,6 +494,16 @@ proc unit2 {type size gate ends mid} {
     lassign $size w l nf
     lassign [mos $type [list $w $l 2]] kind p
     return [list $kind $p $gate [list $ends $mid $ends]]
+}
+# two devices of one size as 2-finger units in ABBA order; each of a and b
+# is {gate ends mid}
+proc abba {type size a b} {
+    set units {}
+    for {set i 0} {$i < [lindex $size 2]} {incr i} {
+        set pick [expr {($i % 4 == 0) || ($i % 4 == 3) ? $a : $b}]
+        lappend units [unit2 $type $size {*}$pick]
+    }
+    return $units
 }
 
 # ----------------------------------------------------------------------------
@@ -540,11 +565,13 @@ for {set k 0} {$k < $NBITS} {incr k} {
     dict set TRUNK sn$k $x
 }
 set left  {gp iref en}
-set right {gn vtune vdd vss b0 b1 b2 b3 b4 src}
+set right {gn vtune vmid vdd vss b0 b1 b2 b3 b4 src}
 set i 0
 foreach n $left  {dict set TRUNK $n [expr {-$XL - 4.0 - $i * 1.0}]; incr i}
 set i 0
 foreach n $right {dict set TRUNK $n [expr {$XL + 4.0 + $i * 1.0}]; incr i}
+# the varactors' gate bias rises on the centre line, to RP and RN alike
+dict set TRUNK bias 0.0
 
 # ----------------------------------------------------------------------------
 # Tail: mirror row (interdigitated with dummies), switch row, PMOS row
@@ -598,36 +625,42 @@ foreach dv $pmos {
 row [centred $pw 1.0] 1
 
 # ----------------------------------------------------------------------------
-# Varactor: gate resistors (substrate row), then the PMOS pair on the centre line
+# Varactor gate bias: the replica's sink mirror, reference and footers
+# ----------------------------------------------------------------------------
+# mirror: MREF and MSK as 2-finger units in ABBA order, dummies at both ends
+set sink [abba nmos $MREF {refn reffoot refn} {refn sinkfoot bias}]
+set dummy [unit2 nmos $MREF vss vss vss]
+row [centred [concat [list $dummy] $sink [list $dummy]] $GAP] 0
+
+# venb is the varactor's own enable inverse: a trunk named enb would short it
+# to the tail's
+row [centred [list [item pmos $MIPV en venb vdd] [item pmos $MBS venb vdd top]] 1.0] 1
+
+# RREF lies on its side, so that its row is no taller than the switch
+lassign $RREF width length
+set rref [list rppd90 [list w [g $width] l [g $length] guard 0 bar 0] top {refn}]
+row [centred [list $rref [item nmos $MFV en reffoot vss] [item nmos $MFV en sinkfoot vss] [item nmos $MINV en venb vss]] 1.0] 0
+
+# ----------------------------------------------------------------------------
+# Varactor: gate resistors, then the PMOS pair and replica on the centre line
 # ----------------------------------------------------------------------------
 lassign $RV rw rl
 set rp [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gp {bias}]
 set rn [list rppd [list w [g $rw] l [g $rl] guard 0 bar 0] gn {bias}]
 row [mirrored [list $rp] [list $rn] $GAP 4.0] 0
 
-# gate bias divider (top to bias to vss) and its switch, off in power-down;
-# venb is the varactor's own enable inverse, apart from the tail's enb
-lassign $RB1 r1w r1l
-lassign $RB2 r2w r2l
-set rb1 [list rppd [list w [g $r1w] l [g $r1l] guard 0 bar 0] top {bias}]
-set rb2 [list rppd [list w [g $r2w] l [g $r2l] guard 0 bar 0] bias {vss}]
-row [centred [list $rb1 $rb2] 2.0] 0
-row [centred [list [item nmos $MINV en venb vss]] $GAP] 0
-row [centred [list [item pmos $MIPV en venb vdd] [item pmos $MBS venb vdd top]] 1.0] 1
-row [mirrored [list [item pmos $MV gp vtune vtune]] [list [item pmos $MV gn vtune vtune]] $GAP 2.0] 1
+# replica beside the varactors, same well and fingers
+# dummies have every terminal on vdd: off, and dropped by LVS as shorted
+set varp    [item pmos $MV gp vtune vtune]
+set varn    [item pmos $MV gn vtune vtune]
+set replica [item pmos $MREP bias bias vmid]
+set dummy   [unit2 pmos $MV vdd vdd vdd]
+row [mirrored [list $varp $replica $dummy] [list $varn $replica $dummy] $GAP $GAP] 1
 
 # ----------------------------------------------------------------------------
 # Cross-coupled pair: 2-finger units in ABBA order, dummies at both ends
 # ----------------------------------------------------------------------------
-set nu [expr {[lindex $PAIR 2] / 2}]
-set pr {}
-for {set i 0} {$i < 2 * $nu} {incr i} {
-    if {($i % 4 == 0) || ($i % 4 == 3)} {
-        lappend pr [unit2 nmos $PAIR outn src outp]
-    } else {
-        lappend pr [unit2 nmos $PAIR outp src outn]
-    }
-}
+set pr [abba nmos $PAIR {outn src outp} {outp src outn}]
 set pd [unit2 nmos $PAIR src src src]   ;# dummy: gate, drain and source on src, so it is off and shorted
 row [centred [concat [list $pd] $pr [list $pd]] $GAP] 0 {outp src outn} {outn src outp}
 
@@ -738,7 +771,7 @@ foreach {n x} $TRUNK {
     if {![dict exists $TRUNKY $n]} continue
     set ys [dict get $TRUNKY $n]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]; set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    if {[lsearch {iref en vtune b0 b1 b2 b3 b4 vdd vss} $n] >= 0} {
+    if {[lsearch {iref en vtune vmid b0 b1 b2 b3 b4 vdd vss} $n] >= 0} {
         set y1 $ybot
         vwire metal4 $x $y1 $y2 0.3
         portlabel $n metal4 $x $y1

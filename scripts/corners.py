@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# corners.py   bands, wake and first over the corner grid
+# corners.py   bands, wake, first and varactor bias over the grid
 # ----------------------------------------------------------------------------
 """Runs the grid of make corners and writes doc/corners.rst.
 
@@ -20,7 +20,7 @@ CONFIG = "signoff/corners/caytune_corners.toml"
 LIMITS = ("signoff/caytune.limits.toml", "signoff/caytune.toml")
 OUTPUT = "doc/corners.rst"
 
-BENCHES = ("bands", "wake", "first")
+BENCHES = ("bands", "wake", "first", "varactor_bias")
 
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.eE+-]+?)(?:\.\.(-?[0-9.eE+-]+))?"
                     r"(?:\(sigma [0-9.eE+-]+\))?$")
@@ -72,8 +72,16 @@ def points(config=CONFIG, limits_path=LIMITS[0]):
     return found
 
 
+def tighter(old, new):
+    """The stricter of two (min, max) bounds on one figure."""
+    least = [value for value in (old[0], new[0]) if value is not None]
+    most = [value for value in (old[1], new[1]) if value is not None]
+    return (max(least) if least else None, min(most) if most else None)
+
+
 def limits(paths=LIMITS):
-    """(min, max) of every figure that a row holds, from the sign-off files."""
+    """(min, max) of every figure that a row holds, from the sign-off files;
+    where rows share a figure, the stricter limit on each side."""
     found = {}
     for path in paths:
         with open(os.path.join(ROOT, path), "rb") as handle:
@@ -81,7 +89,8 @@ def limits(paths=LIMITS):
         for row in config.get("spec", []):
             if row.get("stretch"):
                 continue
-            found[row["figure"]] = (row.get("min"), row.get("max"))
+            bound = (row.get("min"), row.get("max"))
+            found[row["figure"]] = tighter(found.get(row["figure"], (None, None)), bound)
     return found
 
 
@@ -159,12 +168,12 @@ def write(rows, path):
         "Corner grid",
         "===========",
         "",
-        "The table below holds every figure of the bands, wake and first benches",
-        "over the corner grid, and the start-up mismatch run at typical. Each run is",
-        "`signoff sim` of that bench at that point, with the core as its extraction",
-        "and the other blocks as schematics, and a figure given as a range is the",
-        "least and greatest over the codes or samples of the run. The status names",
-        "every figure outside its sign-off limit.",
+        "The table below holds every figure of the bands, wake, first and",
+        "varactor_bias benches over the corner grid, and the start-up mismatch run",
+        "at typical. Each run is `signoff sim` of that bench at that point, with the",
+        "core as its extraction and the other blocks as schematics, and a figure",
+        "given as a range is the least and greatest over the codes or samples of the",
+        "run. The status names every figure outside its sign-off limit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -30,6 +30,7 @@ SOURCE = {
     "supply": "extracted core, routed logic",
     "sleep": "extracted core, routed logic",
     "buffer_loop": "schematic",
+    "varactor_bias": "extracted core, tail off",
     "model": "model",
     "logic": "model and RTL",
     "logic_cases": "RTL and gate level",

@@ -39,6 +39,46 @@ def test_linear_table():
     assert result["kvco_max"] == pytest.approx(80)
 
 
+def bent_text(below=60.0, above=20.0, splits=None):
+    """Each band falls by below from 0.3 to 0.6 V and by above from 0.6 to 0.9 V."""
+    rows = []
+    for code in range(32):
+        fraction = (splits or {}).get(code, below / (below + above))
+        span = below + above
+        for level in bandtable.LEVELS:
+            f06 = 2260.0 - 16 * code
+            if level <= 0.6:
+                freq = f06 + fraction * span * (0.6 - level) / 0.3
+            else:
+                freq = f06 - (1 - fraction) * span * (level - 0.6) / 0.3
+            rows.append(f"band {code} {level} {freq:.4f} 0.9")
+    return "\n".join(rows) + "\n"
+
+
+def test_split_of_a_bent_band():
+    result = figures_of(bent_text())
+    assert result["split_min"] == pytest.approx(0.75)
+    assert result["split_max"] == pytest.approx(0.75)
+
+
+def test_split_of_a_linear_band_is_half():
+    result = figures_of(linear_text())
+    assert result["split_min"] == pytest.approx(0.5)
+    assert result["split_max"] == pytest.approx(0.5)
+
+
+def test_split_reversed_bend():
+    result = figures_of(bent_text(below=20.0, above=60.0))
+    assert result["split_max"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("low_code, high_code", [(3, 29), (29, 3)])
+def test_split_extremes_either_order(low_code, high_code):
+    result = figures_of(bent_text(below=40.0, above=40.0, splits={low_code: 0.4, high_code: 0.7}))
+    assert result["split_min"] == pytest.approx(0.4)
+    assert result["split_max"] == pytest.approx(0.7)
+
+
 def test_gain_doubled():
     result = figures_of(linear_text(gain=160.0))
     assert result["kvco_max"] == pytest.approx(160)

@@ -73,12 +73,25 @@ def test_misses_other_bench_not_judged():
 def test_limits_read_from_the_signoff_rows():
     bounds = corners.limits()
     assert bounds["wake.amp_v"] == (0.4, 1.1)
-    assert bounds["bands.cover_high"] == (2150, None)
+    assert bounds["bands.cover_high"] == (2158, None)
+    assert bounds["bands.cover_low"] == (None, 1842)
     assert "noise.pn_1mhz" not in bounds
+
+
+@pytest.mark.parametrize("first, second", [((2150, None), (2158, None)), ((2158, None), (2150, None))])
+def test_shared_figure_keeps_the_stricter_limit(first, second):
+    assert corners.tighter(first, second) == (2158, None)
+
+
+def test_shared_figure_joins_both_sides():
+    assert corners.tighter((None, 1850), (0.4, 1842)) == (0.4, 1842)
+    assert corners.tighter((None, None), (None, None)) == (None, None)
 
 
 def test_grid_starts_at_typical():
     grid = corners.points()
     assert grid[0][:4] == ("tt", "tt", 1.2, 27)
-    assert len(grid) == 11
+    assert len(grid) == 13
     assert ("ss_1v08_85", "ss", 1.08, 85, "wcs") in grid
+    assert ("sf_1v08_85", "sf", 1.08, 85, "wcs") in grid
+    assert ("fs_1v32_m40", "fs", 1.32, -40, "bcs") in grid

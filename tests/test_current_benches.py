@@ -102,6 +102,9 @@ vtune     vtune      0  0
 vmirror   iref_m     0  1.32
 viref     iref_m     iref 0
 riref     iref       0  13.2meg
+vmid      vmid_r     0  0.6
+vvmid     vmid_r     vmid 0
+rvmid     vmid       0  6meg
 vclk      clk        0  CLOCK
 vdiv      div8       0  0
 """
@@ -115,12 +118,22 @@ def test_sleep_splits_the_current_by_block(tmp_path):
     status, figures, _ = run("benches/sleep.sp", sleep_fixture(), tmp_path)
     assert status == 0
     expected = {
-        "idd_ua": 4.37, "logic_ua": 2.0, "drivers_ua": 0.03, "tail_ua": 1.6,
-        "bank_ua": 0.3, "varactor_ua": 0.01, "buffer_ua": 0.32, "prescaler_ua": 0.06,
-        "fixtures_ua": 0.05,
+        "idd_ua": 4.47, "logic_ua": 2.0, "drivers_ua": 0.03, "tail_ua": 1.6,
+        "bank_ua": 0.3, "varactor_ua": 0.01, "vmid_ua": 0.1, "buffer_ua": 0.32,
+        "prescaler_ua": 0.06, "fixtures_ua": 0.05,
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-3, abs=1e-6), name
+
+
+def test_sleep_counts_vmid_current_either_way(tmp_path):
+    # 0.6 uA from vdd leaves through vmid: counted in vdd and again as vmid's magnitude
+    fixture = sleep_fixture().replace("rvmid     vmid       0  6meg", "rvmid     vdd        vmid 1.2meg")
+    status, figures, _ = run("benches/sleep.sp", fixture, tmp_path)
+    assert status == 0
+    assert figures["vmid_ua"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(4.37 + 0.6 + 0.6, rel=1e-3)
+    assert figures["fixtures_ua"] == pytest.approx(0.65, rel=1e-3)
 
 
 def test_sleep_fails_when_clk_runs(tmp_path):
@@ -135,5 +148,12 @@ def test_sleep_fails_without_a_sense_source(tmp_path):
     fixture = sleep_fixture().replace("vtap      vdd        vdd_tap       0",
                                       "rtapsense vdd        vdd_tap       1")
     status, figures, output = run("benches/sleep.sp", fixture, tmp_path)
+    assert status != 0
+    assert "idd_ua" not in figures
+
+
+def test_sleep_fails_without_the_vmid_sense_source(tmp_path):
+    fixture = sleep_fixture().replace("vvmid     vmid_r     vmid 0", "rvmidsense vmid_r    vmid 1")
+    status, figures, _ = run("benches/sleep.sp", fixture, tmp_path)
     assert status != 0
     assert "idd_ua" not in figures

@@ -20,7 +20,7 @@ T {bit k is 2^k unit cells on each side; a set bit adds capacitance} -160 -520 0
 T {unit MIM 6.3 x 6.3 um (bit 3 6.2, bit 4 6.18 um): 26.7 fF differential step, on minus off} -160 -490 0 0 0.25 0.25 {}
 T {switch 12 um / 6 fingers per unit: Ron about 90 ohm, Q 47 at 2 GHz} -160 -465 0 0 0.25 0.25 {}
 T {bias 0.15 / 3 um per unit: high resistance, keeps the off loss under 2 uS per unit} -160 -440 0 0 0.25 0.25 {}
-T {fixed 2 x 17.1 um MIM, antiparallel: sets code 0 near 2.26 GHz with the drawn core's wiring} -160 -415 0 0 0.25 0.25 {}
+T {fixed 2 x 17.3 um MIM, antiparallel: centres the covered range on 1.85 to 2.15 GHz with the drawn core's wiring} -160 -415 0 0 0.25 0.25 {}
 C {iopin.sym} -140 -360 0 0 {name=p1 lab=outp}
 C {iopin.sym} -140 -340 0 0 {name=p2 lab=outn}
 C {ipin.sym} -140 -320 0 0 {name=p3 lab=b0}
@@ -31,10 +31,10 @@ C {ipin.sym} -140 -240 0 0 {name=p7 lab=b4}
 C {iopin.sym} -140 -220 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -140 -200 0 0 {name=p9 lab=vss}
 T {fixed capacitance} -160 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -60 0 0 {name=CF1 model=cap_cmim w=17.1e-6 l=17.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -60 0 0 {name=CF1 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -90 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -100 -30 0 0 {name=l2 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} -20 -60 0 0 {name=CF2 model=cap_cmim w=17.1e-6 l=17.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -60 0 0 {name=CF2 model=cap_cmim w=17.3e-6 l=17.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -90 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} -20 -30 0 0 {name=l4 lab=outp}
 EOF

@@ -21,10 +21,14 @@ rc4     c4r   c4 1k
 vtune   vtr   0  0.6
 rtune   vtr   vt 1k
 
+* hold reference
+vmid    vmr   0  0.6
+rmid    vmr   vm 100
+
 * circuit
 xref    iref  vdd vdd                                          bench_reference
 xdrive  c0 c1 c2 c3 c4 b0 b1 b2 b3 b4 vdd 0                bench_bankdrive
-xcore   outp outn iref en vt b0 b1 b2 b3 b4 vdd 0          caytune_core
+xcore   outp outn iref en vt vm b0 b1 b2 b3 b4 vdd 0       caytune_core
 xind    outp outn vdd                                      caytune_inductor
 xbuf    outp outn en clk vdd 0                             caytune_buffer
 cclk    clk   0  10f

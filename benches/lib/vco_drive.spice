@@ -29,6 +29,10 @@ vset    set_s   0       0.6
 rset    set_s   vtune   1k
 cfilter vtune   0       10p
 
+* hold reference
+vmid    vmid_s  0       0.6
+rmid    vmid_s  vmid    100
+
 * enable through a kit buffer
 ven     en_s    0       pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
 ren     en_s    en_in   1k

@@ -50,7 +50,7 @@ rn0     n0_s    n0      1k
 
 * VCO with a seeded start current into one tank node, sized as in
 * vco_chain.spice
-xvco    iref en vtune b0 b1 b2 b3 b4 outp outn clk div8 vdd 0           caytune_vco
+xvco    iref en vtune vmid b0 b1 b2 b3 b4 outp outn clk div8 vdd 0      caytune_vco
 inoise  outp    0       trrandom(2 100p 0 0.76u 0)
 
 * logic input load on div8
@@ -60,12 +60,14 @@ cdivload div8_load 0    2f
 * bank drivers, non-inverting kit buffers
 xdrive  code0 code1 code2 code3 code4 b0 b1 b2 b3 b4 vdd 0              bench_bankdrive
 
-* hold switch: kit transmission gate from 0.6 V through its source resistance
-vset    set_s   0       0.6
-rset    set_s   set     1k
+* hold reference, which the hold switch also puts on vtune
+vmid    vmid_s  0       0.6
+rmid    vmid_s  vmid    100
+
+* hold switch: kit transmission gate
 xholdb  hold_b  hold    vdd 0                                          sg13g2_inv_1
-xtgn    vtune   hold    set   0    sg13_lv_nmos w=2u l=0.13u ng=1
-xtgp    vtune   hold_b  set   vdd  sg13_lv_pmos w=4u l=0.13u ng=1
+xtgn    vtune   hold    vmid  0    sg13_lv_nmos w=2u l=0.13u ng=1
+xtgp    vtune   hold_b  vmid  vdd  sg13_lv_pmos w=4u l=0.13u ng=1
 cfilter vtune   0       10p
 
 * calibration logic through d_cosim; each vector takes its top bit first

@@ -29,13 +29,17 @@ vset    set_s   0       0.6
 rset    set_s   vtune   1k
 cfilter vtune   0       10p
 
+* hold reference
+vmid    vmid_s  0       0.6
+rmid    vmid_s  vmid    100
+
 * enable through a kit buffer
 ven     en_s    0       pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
 ren     en_s    en_in   1k
 xenbuf  en      en_in   vdd 0                              sg13g2_buf_2
 
 * circuit
-xcore   outp outn iref en vtune b0 b1 b2 b3 b4 vdd 0       caytune_core
+xcore   outp outn iref en vtune vmid b0 b1 b2 b3 b4 vdd 0  caytune_core
 xind    outp outn vdd                                      caytune_inductor
 xbuf    outp outn en clk vdd 0                             caytune_buffer
 cstage  clk     0       10f

@@ -3,8 +3,10 @@
 Caytune is a 1.9 to 2.1 GHz LC VCO with self-calibrating coarse band selection
 for the integer-N synthesizer of a duty-cycled SG13G2 receiver. An NMOS
 cross-coupled pair on a centre-tapped 4 nH inductor is tuned by a five-bit
-binary-weighted cap_cmim bank and a pair of PMOS inversion-mode varactors,
-whose gates sit at vdd / 12 while the VCO runs. The tail current follows the
+binary-weighted cap_cmim bank and a pair of PMOS inversion-mode varactors.
+Their gates are biased from a PMOS replica whose source sits on vmid, the
+synthesizer's 0.6 V hold reference, so the tuning window stays centred on
+0.6 V over process, supply and temperature. The tail current follows the
 band, from 2.4 mA at code 0 to 3.8 mA at code 31 in 0.2 mA steps every fourth
 code, because the tank's loss grows as the band falls. On the first wake after
 reset the calibration logic holds the tuning line at 0.6 V and finds the band
@@ -27,7 +29,7 @@ synthesizer's chip simulations. The datasheet is `doc/datasheet.rst`.
         outp  |______________|  outn
         +-----+--------------+-----+
         |      caytune_core        |  drawn, layout/caytune_core.tcl
-        |  pair   bank   varactor  |<-- vtune (0.3 .. 0.9 V)
+        |  pair   bank   varactor  |<-- vtune (0.3 .. 0.9 V), vmid (0.6 V)
         |  tail <-- iref (100 uA)  |<-- b[4:0], en
         +-----+--------------+-----+
               |              |
@@ -140,7 +142,7 @@ The make targets are listed below.
 |---|---|
 | `make typ` | Builds from source and runs the whole circuit at typical: the first decision and the full search, each printing its figures |
 | `make test` | Builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
-| `make corners` | Runs bands, wake and first over the corner grid and the start-up mismatch run, and writes `doc/corners.rst` |
+| `make corners` | Runs bands, wake, first and varactor_bias over the corner grid with the skewed process points, and the start-up mismatch run, and writes `doc/corners.rst` |
 | `make core` | Draws the core, runs the project's rule script, DRC, LVS and extraction, and prints the extracted band table and start-up |
 | `make flow` | Places and routes the logic with the kit's stock OpenROAD flow (`scripts/flow.sh`) and writes its routed SPICE netlist |
 | `make model` | Runs the model bench at every corner, keeps each corner's parameter file in `model/` and prints the table of the model against the transistors |
@@ -162,6 +164,7 @@ The VCO's ports are listed below.
 | iref | in | 100 uA reference current, sunk into the tail mirror; opened in power-down |
 | en | in | Enable; low is power-down with the tail, its foot switches, the varactor bias, buffer and prescaler off |
 | vtune | in | Tuning voltage, 0.3 to 0.9 V; frequency falls as vtune rises |
+| vmid | in | Hold reference, 0.6 V through at most 100 ohm; feeds the varactor bias replica, at most 120 uA with en high and 10 nA in power-down |
 | b0 to b4 | in | Bank code; a set bit adds capacitance, and b2 to b4 also step the tail current |
 | outp, outn | inout | Tank nodes, brought out for test |
 | clk | out | Full-rate clock for the synthesizer's divider; low in power-down |
@@ -261,20 +264,26 @@ which the model bench's calibration_in_band catches; and the decision's
 sense inverted in the logic (`tests/faults/logic_decision_sense.patch`),
 which the logic bench catches.
 
-`make corners` runs bands, wake and first at typical and at the eight points
-where ss or ff meets 1.08 or 1.32 V and -40 or 85 C (wcs passives with ss, bcs
-with ff), plus ss against bcs passives and ff against wcs passives, and the
-ten-sample start-up run. It writes every figure, failures too, to
-`doc/corners.rst`. The last grid run (`make corners CORNER_JOBS=6`, 34 min
-and 187 core-minutes) met every row except the search rule margin at five
-points (0.40 to 4.81 MHz, with no value of N missed) and one missed div8 edge
-during start-up at ss, 1.08 V, 85 C with either passive corner. Both stand in
-`signoff/pending`.
+`make corners` runs bands, wake, first and varactor_bias at typical, at the
+eight points where ss or ff meets 1.08 or 1.32 V and -40 or 85 C (wcs
+passives with ss, bcs with ff), at ss against bcs passives and ff against wcs
+passives, and at the skewed points sf, 1.08 V, 85 C (wcs) and fs, 1.32 V,
+-40 C (bcs), plus the ten-sample start-up run. It writes every figure,
+failures too, to `doc/corners.rst`. The last grid run (`make corners
+CORNER_JOBS=7`, 41 min 53 s and 251.3 core-minutes) met every row at every point except two, which
+stand in `signoff/pending`: the bias generator's noise (4.47 to 9.88
+nV/sqrt(Hz) against 5) and one div8 half-period off by more than half a
+cycle during start-up at ss, 1.08 V, 85 C with either passive corner. Over
+the grid the split is 0.493 to 0.596 (0.530 to 0.552 at typical), the search
+margin 5.25 to 7.96 MHz with no N missed, cover_low at most 1838 MHz and
+cover_high at least 2160 MHz.
 
 `make cal-sweep` runs the model bench at the three sign-off corners and the
-ten grid points, each calibrating the model to every N from 1900 to 2100, and
+twelve grid points, each calibrating the model to every N from 1900 to 2100, and
 writes `doc/cal_sweep.rst`. The last sweep (`make cal-sweep
-CORNER_JOBS=7`) landed every N in band at every point.
+CORNER_JOBS=4`, on the extraction of the replica-biased core, 21 min 27 s
+and 79.4 core-minutes while the corner grid shared the machine) landed every
+N in band at all 15 points.
 
 The whole CI run (`.ci/run`, with the build and the flow, the unit tests and
 both `signoff run`s) took 26 min 18 s of wall time and 117.6 core-minutes
