@@ -225,14 +225,14 @@ scripts/datasheet_table.py from that run's values.csv.
 
 .. include:: datasheet_table.rst
 
-search_rule_margin is a project row and is not met at fast: with no value
-of N missed, the nearest band edge lies 4.81 MHz from its N against 5 MHz.
-It stands in signoff/pending with four recorded attempts. A count can be one
-off, so the margin is bounded by half of the span less one step, less one
-count of 4 MHz, and the varactor's centre moves with temperature. The
-stretch rows (phase_noise, a Leeson estimate from .noise, and
-calibration_sweep) gate nothing and are both met. The logic rows have no
-analog corner and run once.
+bias_generator_noise is a project row and is not met at any corner: the
+replica bias puts 6.8 to 8.3 nV/sqrt(Hz) on both gates at 1 MHz against
+5 nV/sqrt(Hz). It stands in signoff/pending with three recorded attempts
+(doc/failures.rst 1.25), and its share of the phase noise, -126 dBc/Hz at
+1 MHz, is within the -110 dBc/Hz stretch row (section 6.1). The stretch rows
+(phase_noise, a Leeson estimate from .noise, and calibration_sweep) gate
+nothing and are both met. The logic rows have no analog corner and run
+once.
 
 6. Band table and tuning
 ========================

@@ -419,6 +419,12 @@ of the bands deck, reltol 1e-3, 5 ps, schematic, nine points of the grid)
 gave a split of 0.52 to 0.61 with the mirror against 0.41 to 0.80 with the
 divider, and 0.53 to 0.66 with an ideal 40 uA sink, whose fixed current
 suits the cold points less well than the mirror's, which falls when cold.
+The replica's density, 0.25 uA/um, puts the bias node at 0.1 V at typical,
+where the gates sat before, so the split at typical stays where the offset
+N/256 + N/1024 was chosen for the most margin (1.10, attempt 4), and Kvco
+keeps its value there. On the extraction the split is 0.530 to 0.552 at
+typical and 0.493 to 0.596 over the thirteen points of make corners, with
+Kvco at most 139.2 MHz/V (ss, 1.08 V, -40 C).
 
 1.25 Gate bias generator noise over 5 nV/sqrt(Hz)
 -------------------------------------------------
@@ -480,3 +486,14 @@ cover_high was 2179 to 2186 MHz at the slow points against 2150 MHz. The
 fixed capacitors were grown from 17.1 to 17.3 um, which moves code 31 down
 by about 10 MHz and the top of the covered range by about 17 MHz, since a
 fixed capacitance moves the frequency as f^3.
+
+1.28 Logic bench searches skipped after the refit
+-------------------------------------------------
+
+With the model refitted on the replica-biased core, the first N from 2000
+up whose codes at 0.45 and 0.6 V differ is 2000 itself, the N that the logic
+bench had just calibrated. The wake at that N then kept its code without a
+search, as it must, and four path checks of the bench found no trials (CI
+run of commit 9275bdb). The two calibrations that must search whatever N was
+retained before them now wake with recal high. The bench passes 203 of 203
+checks with the new typical parameters and with the previous ones.

@@ -572,7 +572,10 @@ module caytune_logic_bench #(
         shifted = expected_codes(target, 0.45);
         check("an N in range where 0.45 V moves the code", target < 2100,
               $sformatf("N=%0d, at 0.45 V the rule gives {%s}", target, code_list(shifted)));
+        // recal forces the search when that N is the one already retained
+        recal = 1'b1;
         calibrate($sformatf("N=%0d", target), target, 1'b1);
+        recal = 1'b0;
         loop_voltage = 0.45;
         #20000;
         check("loop holds the tuning line at 0.45 V", vtune > 0.449 && vtune < 0.451,
@@ -587,7 +590,9 @@ module caytune_logic_bench #(
               $sformatf("%0.0f ns", first_decision() - hold_rise));
         loop_voltage = 0.0;
         sleep();
+        recal = 1'b1;
         calibrate("N=2000 before the aborts", 2000, 1'b1);
+        recal = 1'b0;
         kept = int'(code);
         sleep();
 

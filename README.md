@@ -104,35 +104,36 @@ The results are listed below, each row's figure over its runs at each corner.
 The model rows come from the real-number model with each corner's own
 parameters, the logic rows from the RTL around the model (logic_bench,
 logic_reset) and from the RTL and gate-level netlist (logic_cases), and the
-flow rows from the routed logic. The search rule margin at fast is the one
-row not met, and stands in `signoff/pending`. The datasheet,
+flow rows from the routed logic. The bias generator's noise is the one row
+not met, and stands in `signoff/pending` with three recorded attempts. The datasheet,
 `doc/datasheet.rst`, gives each row's worst corner and margin.
 
 ## 3. Extracted against schematic
 
 The table below compares the bands bench at typical on the schematic
-(`signoff sim signoff/caytune.toml bands --corner tt --schematic`) with the
-same bench on the extraction in the CI run. Kvco at 0.3 and 0.9 V is the
-slope over the 0.25 V beside that level, and at 0.6 V over 0.55 to 0.65 V.
+(`signoff sim signoff/caytune.toml bands --corner tt --schematic` on the
+cells of commit 9275bdb) with the same bench on the extraction in the CI run
+of that commit. Kvco at 0.3 and 0.9 V is the slope over the 0.25 V beside that level,
+and at 0.6 V over 0.55 to 0.65 V.
 
 The figures are listed below.
 
 | Code | vtune | Frequency, schematic | Frequency, extracted | Kvco, schematic | Kvco, extracted | Amplitude, schematic | Amplitude, extracted |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.3 V | 2416 MHz | 2259 MHz | 115 MHz/V | 82 MHz/V | 0.932 V | 0.897 V |
-| 0 | 0.6 V | 2379 MHz | 2233 MHz | 162 MHz/V | 125 MHz/V | 0.922 V | 0.885 V |
-| 0 | 0.9 V | 2344 MHz | 2208 MHz | 106 MHz/V | 74 MHz/V | 0.914 V | 0.878 V |
-| 31 | 0.3 V | 1823 MHz | 1788 MHz | 53 MHz/V | 44 MHz/V | 0.787 V | 0.781 V |
-| 31 | 0.6 V | 1806 MHz | 1773 MHz | 85 MHz/V | 74 MHz/V | 0.780 V | 0.771 V |
-| 31 | 0.9 V | 1790 MHz | 1761 MHz | 44 MHz/V | 35 MHz/V | 0.776 V | 0.766 V |
+| 0 | 0.3 V | 2393 MHz | 2242 MHz | 115 MHz/V | 83 MHz/V | 0.917 V | 0.881 V |
+| 0 | 0.6 V | 2356 MHz | 2215 MHz | 160 MHz/V | 125 MHz/V | 0.907 V | 0.870 V |
+| 0 | 0.9 V | 2323 MHz | 2191 MHz | 100 MHz/V | 71 MHz/V | 0.899 V | 0.864 V |
+| 31 | 0.3 V | 1813 MHz | 1779 MHz | 54 MHz/V | 45 MHz/V | 0.779 V | 0.772 V |
+| 31 | 0.6 V | 1795 MHz | 1764 MHz | 85 MHz/V | 74 MHz/V | 0.772 V | 0.762 V |
+| 31 | 0.9 V | 1781 MHz | 1752 MHz | 42 MHz/V | 34 MHz/V | 0.767 V | 0.758 V |
 
-Taken as tank capacitance at 0.6 V, the extraction adds 151 fF (13.5 %) at
-code 0 and 73 fF (3.8 %) at code 31. Most of it sits on outp and outn and on
+Taken as tank capacitance at 0.6 V, the extraction adds 150 fF (13.1 %) at
+code 0 and 71 fF (3.6 %) at code 31. Most of it sits on outp and outn and on
 the bank's switch nodes in the off state, so the design is sized on the
-extraction: the fixed capacitors were cut from 18.2 to 17.1 um, the varactor
-was widened to 24 um, and the bank's upper bits were trimmed for even steps
-(`doc/failures.rst`, 1.11, 1.14 and 1.15). On the schematic alone Kvco at code
-0 reads 162 MHz/V, above the 150 MHz/V limit that the extracted core meets.
+extraction: the fixed capacitors are 17.3 um, the varactor is 24 um wide,
+and the bank's upper bits were trimmed for even steps (`doc/failures.rst`,
+1.11, 1.14, 1.15 and 1.27). On the schematic alone Kvco at code 0 reads
+160 MHz/V, above the 150 MHz/V limit that the extracted core meets.
 
 ## 4. Use
 
