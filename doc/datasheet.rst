@@ -46,7 +46,7 @@ capacitance-only extraction.
           outp  |______________|  outn
           +-----+--------------+-----+
           |      caytune_core        |  drawn
-          |  pair   bank   varactor  |<-- vtune (0.3 .. 0.9 V)
+          |  pair   bank   varactor  |<-- vtune (0.3 .. 0.9 V), vmid (0.6 V)
           |  tail <-- iref (100 uA)  |<-- b[4:0], en
           +-----+--------------+-----+
                 |              |
@@ -188,7 +188,9 @@ The model's ports are listed below.
 
 The conditions under which every limit of section 5 holds are listed below.
 The sign-off runs typical, slow and fast, and `make corners` covers the
-eight corners of the supply and temperature range with both process corners.
+eight corners of the supply and temperature range with both process corners,
+both passive corners against each process corner, and the skewed process
+corners sf (1.08 V, 85 C, wcs) and fs (1.32 V, -40 C, bcs).
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +222,7 @@ for the wake rows, -40 and 85 C at each), where it occurred, its margin to
 the nearer limit, and the view that it comes from. Extracted core means the
 drawn core's capacitance-only extraction, with the buffer, prescaler and
 bank drivers as schematics. The figures come from the CI run of commit
-7dd9fae (`.ci/run` on a clean clone), and the table is written by
+bf67aae (`.ci/run` on a clean clone), and the table is written by
 scripts/datasheet_table.py from that run's values.csv.
 
 .. include:: datasheet_table.rst
@@ -252,20 +254,20 @@ after 4 ns. The coverage, span and Kvco at each corner are listed below.
      - Kvco at 0.6 V
      - Amplitude, every code and level
    * - tt
-     - 1761 to 2259 MHz
-     - 2.305 steps
-     - 74.1 to 124.7 MHz/V
-     - 0.766 to 0.897 V
+     - 1752 to 2242 MHz
+     - 2.337 steps
+     - 74.3 to 124.8 MHz/V
+     - 0.758 to 0.881 V
    * - slow
-     - 1687 to 2185 MHz
-     - 2.229 steps
-     - 83.6 to 134.4 MHz/V
-     - 0.579 to 0.754 V
+     - 1678 to 2168 MHz
+     - 2.293 steps
+     - 86.8 to 139.2 MHz/V
+     - 0.572 to 0.737 V
    * - fast
-     - 1843 to 2340 MHz
-     - 2.348 steps
-     - 69.7 to 123.5 MHz/V
-     - 0.915 to 0.987 V
+     - 1834 to 2324 MHz
+     - 2.394 steps
+     - 69.9 to 122.6 MHz/V
+     - 0.906 to 0.975 V
 
 The frequency falls as vtune rises. Kvco is largest at code 0 and least at
 code 31, because it scales with the cube of the frequency. Applying the
@@ -280,15 +282,15 @@ with bcs passives and up to 2160 to 2168 MHz at those with wcs passives, and
 Kvco is at most 139.2 MHz/V.
 
 Figures 1 to 4 are drawn by scripts/datasheet_plots.py from the run folders
-of the CI run of commit 7dd9fae.
+of the CI run of commit bf67aae.
 
 .. figure:: plots/bands.png
 
-   Figure 1. Frequency against vtune for all 32 codes at slow, typical and fast, extracted core, bands bench in the CI run of commit 7dd9fae. The grey band is 1.85 to 2.15 GHz.
+   Figure 1. Frequency against vtune for all 32 codes at slow, typical and fast, extracted core, bands bench in the CI run of commit bf67aae. The grey band is 1.85 to 2.15 GHz.
 
 .. figure:: plots/kvco.png
 
-   Figure 2. Kvco at 0.6 V against code at slow, typical and fast, extracted core, bands bench in the CI run of commit 7dd9fae, with the 30 and 150 MHz/V limits.
+   Figure 2. Kvco at 0.6 V against code at slow, typical and fast, extracted core, bands bench in the CI run of commit bf67aae, with the 30 and 150 MHz/V limits.
 
 6.1 Varactor bias
 -----------------
@@ -401,26 +403,26 @@ from a seeded noise current into one tank node, at codes 0, 3, 4, 15, 16,
      - Amplitude within 10 %
      - Frequency within 0.5 %
    * - tt
-     - 0.748 to 0.820 V
-     - 15.8 to 31.2 ns
-     - 13.5 to 27.8 ns
+     - 0.739 to 0.812 V
+     - 15.2 to 30.0 ns
+     - 6.6 to 26.6 ns
    * - slow
-     - 0.529 to 0.700 V
-     - 18.9 to 51.1 ns
-     - 16.1 to 35.1 ns
+     - 0.521 to 0.689 V
+     - 17.9 to 50.5 ns
+     - 10.9 to 30.9 ns
    * - fast
-     - 0.871 to 0.977 V
-     - 13.1 to 21.3 ns
-     - 11.8 to 19.2 ns
+     - 0.861 to 0.970 V
+     - 13.0 to 21.4 ns
+     - 5.5 to 19.3 ns
 
 The least amplitude is code 31 at slow and 85 C, and the largest code 28 at
 fast and -40 C (figure 3). The start-up bench runs code 31 at typical over
-ten fixed-seed mismatch samples and reads 0.755 to 0.781 V, settled within
-22.5 to 25.2 ns.
+ten fixed-seed mismatch samples and reads 0.741 to 0.776 V, settled within
+21.9 to 23.3 ns.
 
 .. figure:: plots/wake.png
 
-   Figure 3. Wake-up with the code retained at the largest and least final amplitude of the wake runs, extracted core, wake bench in the CI run of commit 7dd9fae.
+   Figure 3. Wake-up with the code retained at the largest and least final amplitude of the wake runs, extracted core, wake bench in the CI run of commit bf67aae.
 
 8. Calibration
 ==============
@@ -454,28 +456,28 @@ gives 2.0 GHz in the chosen band.
      - Tuning voltage at 2.0 GHz
    * - tt
      - 14.89 us
-     - 13
-     - 0.597 V
+     - 12
+     - 0.617 V
    * - slow
      - 14.89 us
-     - 8
-     - 0.694 V
+     - 7
+     - 0.664 V
    * - fast
      - 14.89 us
-     - 19
-     - 0.554 V
+     - 18
+     - 0.596 V
 
 `make cal-sweep` calibrates the model to every N from 1900 to 2100 at the
-three sign-off corners and at the ten points of the corner grid, each with
-parameters fitted to that point's own runs of the extracted core. Every N
-lands in its band at every point, and calibration takes 14.89 us at N =
-2000 with tuning voltages from 0.554 to 0.694 V (doc/cal_sweep.rst). The
+three sign-off corners and at the twelve other points of the corner grid,
+each with parameters fitted to that point's own runs of the extracted core.
+Every N lands in its band at every point, and calibration takes 14.89 us at
+N = 2000 with tuning voltages from 0.594 to 0.696 V (doc/cal_sweep.rst). The
 time is the same at every point, because the search waits for ref edges and
 en rises at the same phase of ref.
 
 .. figure:: plots/calibration.png
 
-   Figure 4. Calibration at N = 2000 with a 1 MHz reference, model with the typical parameters driven by the logic's RTL, model bench at tt in the CI run of commit 7dd9fae.
+   Figure 4. Calibration at N = 2000 with a 1 MHz reference, model with the typical parameters driven by the logic's RTL, model bench at tt in the CI run of commit bf67aae.
 
 9. Model
 ========
@@ -544,7 +546,8 @@ The model is judged at each corner against its own transistor runs: all 32
 codes at 0.6 V, of which 25 were never used to set it, the tuning gain at
 0.6 V of codes 0 and 31 (the model's local slope against the transistors'
 slope from 0.55 to 0.65 V), and the settling time of codes 0 and 31 from the
-same small kick. The results of `make model` are listed below.
+same small kick. The results of the model bench in the CI run of commit bf67aae are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -556,24 +559,24 @@ same small kick. The results of `make model` are listed below.
      - Settling, code 0 and 31 (model, transistors)
      - Amplitude error, worst code
    * - tt
-     - 0.089 % (code 23)
-     - 125.9, 124.7 and 74.7, 74.1 MHz/V
-     - 14.8, 15.4 and 20.5, 21.1 ns
-     - 0.44 %
-   * - slow
-     - 0.070 % (code 23)
-     - 133.4, 132.8 and 85.4, 83.6 MHz/V
-     - 18.1, 18.7 and 27.5, 27.2 ns
-     - 0.34 %
-   * - fast
-     - 0.068 % (code 23)
-     - 124.0, 123.5 and 70.5, 69.7 MHz/V
-     - 13.0, 13.7 and 17.1, 17.5 ns
+     - 0.086 % (code 23)
+     - 125.1, 124.6 and 74.7, 74.3 MHz/V
+     - 14.8, 15.3 and 20.5, 21.0 ns
      - 0.42 %
+   * - slow
+     - 0.069 % (code 23)
+     - 140.0, 139.2 and 87.9, 86.9 MHz/V
+     - 17.1, 18.1 and 27.7, 27.1 ns
+     - 0.46 %
+   * - fast
+     - 0.067 % (code 23)
+     - 123.7, 122.6 and 69.9, 69.9 MHz/V
+     - 13.1, 13.6 and 17.0, 17.5 ns
+     - 0.34 %
 
 The worst code is 23 at every corner, the last code before the tail current
 steps at code 24. The model's Kvco is its slope from 0.598 to 0.602 V and
-reads 0.4 to 2.2 % above the transistors' secant over 0.1 V. Over 0.59 to
+reads 0.0 to 1.2 % above the transistors' secant over 0.1 V. Over 0.59 to
 0.61 V it read 3 to 7 % high, because the cubic's slope moves within 10 mV
 of a level.
 
@@ -586,9 +589,10 @@ varactor curve is only extrapolated.
 10. Power-down current
 ======================
 
-The supply currents are listed below. Active current is measured at
-typical with the VCO at code 0 and 0.3 V, the bank drivers and the routed
-logic; power-down current at fast with the code retained.
+The supply currents in the CI run of commit bf67aae are listed below. Active
+current is measured at typical with the VCO at code 0 and 0.3 V, the bank
+drivers and the routed logic; power-down current at fast with the code
+retained and vmid held at 0.6 V through 100 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -599,11 +603,11 @@ logic; power-down current at fast with the code retained.
      - Limit
      - Corner
    * - Active supply current
-     - 4.067 mA
+     - 4.071 mA
      - 10 mA
      - tt
-   * - Power-down supply current
-     - 3.535 uA
+   * - Power-down supply current, vdd and the magnitude of the vmid current
+     - 3.529 uA
      - 5 uA
      - fast
 
@@ -619,8 +623,8 @@ The power-down current by block, from the same sleep run, is listed below.
      - 2.677 uA
    * - Buffer
      - 0.322 uA
-   * - Bank switch bias, varactor bias switch and tail enable
-     - 0.262 uA
+   * - Bank switch bias, varactor bias reference and tail enable
+     - 0.254 uA
    * - Tail and reference switch
      - 0.136 uA
    * - Prescaler
@@ -630,6 +634,8 @@ The power-down current by block, from the same sleep run, is listed below.
    * - Bank drivers
      - 0.030 uA
    * - Varactor wells
+     - under 0.001 uA
+   * - Hold reference vmid, magnitude
      - under 0.001 uA
 
 The power-down state and each block's leakage path are described in
@@ -678,7 +684,7 @@ which reads 1.2 V, the end of the model's search range, at tt) and the decision'
 logic bench's failures).
 
 The CPU time of each bench is listed below, from the CI run of commit
-7dd9fae, against its budget for one run on one core. Each figure is the
+bf67aae, against its budget for one run on one core. Each figure is the
 wall time of that run's folder while the other runs shared the eight cores.
 
 .. list-table::
@@ -691,50 +697,52 @@ wall time of that run's folder while the other runs shared the eight cores.
      - CPU in CI
    * - bands
      - 32 codes at five tuning levels, 10 ns each
-     - 8 min a corner
-     - 9.2 to 10.4 min
+     - 10 min a corner
+     - 9.6 to 9.7 min
    * - first
      - Whole circuit, 10 MHz reference, N = 185, 0.37 us
-     - 5 min a corner
-     - 1.8 to 2.4 min
+     - 2.5 min a corner
+     - 2.0 to 2.7 min
    * - search
      - Whole circuit, 20 MHz reference, N = 94, typical only
-     - 12 min
-     - 4.9 min
+     - 5 min
+     - 5.2 min
    * - wake
      - Eight codes, 110 ns each, at -40 and 85 C
-     - 2.5 min a run
-     - 3.6 to 4.6 min
+     - 4.5 min a run
+     - 3.8 to 4.7 min
    * - startup
      - Code 31, one mismatch sample
-     - 1.5 min a sample
-     - 0.42 to 0.56 min
+     - 0.5 min a sample
+     - 0.43 to 0.52 min
    * - supply and sleep
      - Active at typical, power-down at fast
-     - 4 min together
-     - 3.7 and 0.6 min
+     - 4.5 min together
+     - 2.7 and 0.5 min
    * - model
      - 62 transistor runs and the model with the logic
      - 5 min a corner
-     - 4.4 to 4.7 min
+     - 4.4 to 4.6 min
+   * - buffer_loop, noise and varactor_bias
+     - .ac loop gain, .noise with every term, the varactor bias
+     - 1 min in all
+     - 0.7 min in all
    * - drawn core
      - DRC, LVS, extraction and core_top
-     - 10 min in all
-     - under 0.6 min
+     - 1 min
+     - 0.3 min
    * - logic bench and flow
      - Flow (in the build, two threads), logic bench, logic_cases
-     - 10 min in all
-     - 1.9, 1.7 and 1.6 min
+     - 6 min in all
+     - 1.8, 1.2 and 1.4 min
    * - planted faults
      - supply at tt, LVS, model at three corners, logic bench
-     - 25 min in all
-     - 3.3, 0.2, 13.9 and 1.3 min
+     - 20 min in all
+     - 3.2, under 0.1, 14.8 and 1.4 min
 
-The whole CI run (`time .ci/run` on a clean clone of commit 7dd9fae, 8
-cores) took 26 min 18 s of wall time and 117.6 core-minutes of CPU (115.7
-user, 1.9 system), against 30 minutes and 150 core-minutes. Four earlier
-clean-clone runs of these benches took 20 min 42 s to 25 min 7 s and 92.1 to
-111.7 core-minutes, so one run's CPU figures vary by about a quarter on this
-machine. wake, bands, and supply with sleep are over their own budgets in
-this run, and they take the time from the unused budgets of first and
-search, which stands in signoff/pending.
+The whole CI run (`time .ci/run` on a clean clone of commit bf67aae, 8
+cores) took 26 min 41 s of wall time and 115.9 core-minutes of CPU (114.2
+user, 1.6 system), against 30 minutes and 150 core-minutes. first at fast,
+search, wake at fast and -40 C and one start-up sample are over their own
+budgets by 0.02 to 0.2 min in this run, which stands in signoff/pending, and
+one run's CPU figures vary by about a quarter on this machine.

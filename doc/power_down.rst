@@ -59,7 +59,7 @@ The supply current in power-down is measured at the fast corner (ff, 1.32 V,
 its own sense source in the sleep bench, and the figures are averages over
 30 to 40 ns of a transient that starts with the logic reset and en low. The
 table below gives the sleep bench at the fast corner in the CI run of commit
-7dd9fae, with the core as its extraction, the logic as its routed netlist
+bf67aae, with vmid held at 0.6 V through 100 ohm and sensed, and with the core as its extraction, the logic as its routed netlist
 from the OpenROAD flow and the other blocks as schematics.
 
 .. list-table::
@@ -75,8 +75,8 @@ from the OpenROAD flow and the other blocks as schematics.
    * - Tail and reference switch
      - 0.136
      - Mirror output devices through the opened foot switches, fed from the tank through the pair, and the opened iref switch
-   * - Bank switch bias, varactor bias switch and tail enable
-     - 0.262
+   * - Bank switch bias, varactor bias reference and tail enable
+     - 0.254
      - Core vdd pin, less the varactor wells
    * - Buffer
      - 0.322
@@ -90,11 +90,14 @@ from the OpenROAD flow and the other blocks as schematics.
    * - Varactor wells
      - < 0.001
      - n-well to vtune
+   * - Hold reference vmid, magnitude
+     - < 0.001
+     - Replica held near vmid against the leakage of the opened mirror footers
    * - Bench fixtures
-     - 0.049
+     - 0.048
      - Enable buffer and the load inverters on div8 and the logic outputs
    * - Total
-     - 3.535
+     - 3.529
      -
 
 Note that the current that leaks into the iref pin is counted with the tail,

@@ -52,7 +52,7 @@ with its parameter files in `model/`, the logic's OpenROAD set-up is in
 ## 2. Results
 
 Every figure below comes from the CI run of `make test` on a clean clone
-(`signoff run` of both configurations in the `.ci/run` of commit 7dd9fae), on
+(`signoff run` of both configurations in the `.ci/run` of commit bf67aae), on
 the extracted core with the buffer, prescaler and bank drivers as schematics
 and the logic co-simulated or as its routed standard-cell netlist.
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast
@@ -63,43 +63,52 @@ The results are listed below, each row's figure over its runs at each corner.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 1850 | MHz | 1761 | 1687 | 1843 | met |
-| coverage_high | at least 2150 | MHz | 2259 | 2185 | 2340 | met |
-| band_span | at least 2 | steps | 2.305 | 2.229 | 2.348 | met |
-| kvco_low | at least 30 | MHz/V | 74.1 | 83.6 | 69.7 | met |
-| kvco_high | at most 150 | MHz/V | 124.7 | 134.4 | 123.5 | met |
-| first_decision_time | at most 0.45 | us | 0.3314 | 0.3309 | 0.3279 | met |
+| coverage_low | at most 1850 | MHz | 1752 | 1678 | 1834 | met |
+| coverage_high | at least 2150 | MHz | 2242 | 2168 | 2324 | met |
+| band_span | at least 2 | steps | 2.337 | 2.293 | 2.394 | met |
+| kvco_low | at least 30 | MHz/V | 74.3 | 86.8 | 69.9 | met |
+| kvco_high | at most 150 | MHz/V | 124.8 | 139.2 | 122.6 | met |
+| first_decision_time | at most 0.45 | us | 0.3301 | 0.3323 | 0.3291 | met |
 | first_decision_right | at least 1 |  | 1 | 1 | 1 | met |
 | search_typical | at least 5 |  | 5 |  |  | met |
-| wake_amplitude | at least 0.4, at most 1.1 | V | 0.7476 to 0.8203 | 0.5291 to 0.7001 | 0.8712 to 0.9772 | met |
-| wake_amplitude_settle | at most 100 | ns | 15.77 to 31.2 | 18.92 to 51.12 | 13.12 to 21.32 | met |
-| wake_frequency_settle | at most 100 | ns | 13.51 to 27.79 | 16.12 to 35.11 | 11.82 to 19.15 | met |
-| startup_mismatch_amplitude | at least 0.4, at most 1.1 | V | 0.7546 to 0.7807 |  |  | met |
-| startup_mismatch_settle | at most 100 | ns | 22.51 to 25.15 |  |  | met |
-| current_active | at most 10 | mA | 4.067 |  |  | met |
-| current_sleep | at most 5 | uA |  |  | 3.535 | met |
+| wake_amplitude | at least 0.4, at most 1.1 | V | 0.7393 to 0.8117 | 0.5206 to 0.6889 | 0.8612 to 0.9696 | met |
+| wake_amplitude_settle | at most 100 | ns | 15.2 to 30.02 | 17.88 to 50.47 | 13.04 to 21.44 | met |
+| wake_frequency_settle | at most 100 | ns | 6.643 to 26.6 | 10.9 to 30.92 | 5.474 to 19.32 | met |
+| startup_mismatch_amplitude | at least 0.4, at most 1.1 | V | 0.7406 to 0.7761 |  |  | met |
+| startup_mismatch_settle | at most 100 | ns | 21.87 to 23.32 |  |  | met |
+| current_active | at most 10 | mA | 4.071 |  |  | met |
+| current_sleep | at most 5 | uA |  |  | 3.529 | met |
 | buffer_stability | at least 60 | deg | 76.5 | 75.46 | 83.32 | met |
-| model_agreement | at most 0.25 | % | 0.089 | 0.0698 | 0.0682 | met |
+| model_agreement | at most 0.25 | % | 0.0855 | 0.069 | 0.0673 | met |
 | calibration_time | at most 20 | us | 14.89 | 14.89 | 14.89 | met |
-| calibration_in_band | at least 0.3, at most 0.9 | V | 0.597 | 0.6936 | 0.5544 | met |
+| calibration_in_band | at least 0.3, at most 0.9 | V | 0.6165 | 0.6642 | 0.5963 | met |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  | 0 |  |  | met |
 | flow_setup | at least 0 | ns | 0.158 |  |  | met |
 | flow_hold | at least 0 | ns | 0.132 |  |  | met |
-| phase_noise | at most -110 | dBc/Hz | -123.9 | -123.6 | -123.7 | stretch row, Leeson estimate from .noise, met |
-| calibration_sweep | at most 0 |  | 0 | 0 | 0 | stretch row, model, met |
+| phase_noise | at most -110 | dBc/Hz | -120.9 | -120.6 | -120.7 | stretch row, met |
+| calibration_sweep | at most 0 |  | 0 | 0 | 0 | stretch row, met |
 | search_rule_misses | at most 0 |  | 0 | 0 | 0 | met |
-| search_rule_margin | at least 5 | MHz | 7.13 | 5.39 | 4.81 | unmet at fast, pending |
+| search_rule_margin | at least 5 | MHz | 6.64 | 6.9 | 6.63 | met |
+| coverage_centred_low | at most 1842 | MHz | 1752 | 1678 | 1834 | met |
+| coverage_centred_high | at least 2158 | MHz | 2242 | 2168 | 2324 | met |
+| split_low | at least 0.48 |  | 0.5298 | 0.5059 | 0.5598 | met |
+| split_high | at most 0.6 |  | 0.5522 | 0.5243 | 0.5761 | met |
 | first_div8_clean | at most 0 |  | 0 | 0 | 0 | met |
 | search_div8_clean | at most 0 |  | 0 |  |  | met |
-| band_amplitude_low | at least 0.4 | V | 0.7662 | 0.5792 | 0.915 | met |
-| band_amplitude_high | at most 1.1 | V | 0.8968 | 0.7543 | 0.987 | met |
+| band_amplitude_low | at least 0.4 | V | 0.7576 | 0.5716 | 0.9062 | met |
+| band_amplitude_high | at most 1.1 | V | 0.8813 | 0.7371 | 0.9746 | met |
 | logic_cases | at most 0 |  | 0 |  |  | met |
-| driver_cover_high | at least 2150 | MHz | 2255 |  |  | met |
-| model_kvco | at most 10 | % | 0.925 | 2.162 | 1.092 | met |
-| model_settling | at most 20 | % | 4.171 | 3.488 | 4.799 | met |
+| driver_cover_high | at least 2150 | MHz | 2240 |  |  | met |
+| model_kvco | at most 10 | % | 0.495 | 1.149 | 0.913 | met |
+| model_settling | at most 20 | % | 3.696 | 5.681 | 4.165 | met |
 | flow_decap | at most 0 |  | 0 |  |  | met |
+| bias_settling | at most 20 | mV | 0.00457 | 4.437 | 0.0003 | met |
+| bias_generator_noise | at most 5 | nV/rtHz | 7.828 | 6.82 | 8.33 | unmet, pending |
+| bias_generator_current | at most 120 | uA | 78.01 | 53.33 | 107.7 | met |
+| bias_vmid_active | at most 120 | uA | 35.92 | 22.79 | 51.98 | met |
+| bias_vmid_sleep | at most 10 | nA | 0.01711 | 0.001409 | 0.6767 | met |
 
 The model rows come from the real-number model with each corner's own
 parameters, the logic rows from the RTL around the model (logic_bench,
@@ -224,27 +233,28 @@ of each run in the CI run, with the other runs sharing the machine.
 
 | Bench | Runs | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 8 min a corner | 10.2 min | 9.2 min | 10.4 min |
-| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 5 min a corner | 2.1 min | 1.8 min | 2.4 min |
-| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 12 min | 4.9 min | | |
-| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 2.5 min a run | 4.0 and 3.8 min | 4.0 and 3.6 min | 4.6 and 4.3 min |
-| startup | Same chain at code 31, 10 mismatch samples | 1.5 min a sample | 0.42 to 0.56 min a sample | | |
-| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4 min together | 3.7 min | | 0.6 min |
-| model | 62 runs of the core with its buffer, the fit, and the model with the logic's RTL | 5 min a corner | 4.6 min | 4.4 min | 4.7 min |
-| buffer_loop, noise | .ac loop gain, .noise with a Leeson estimate | | under 0.2 min | under 0.2 min | under 0.2 min |
-| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 10 min with the flow and logic bench | 1.6 min | | |
-| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.7 min | | |
-| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.9 min | | |
-| caytune_core | DRC, LVS, extraction and core_top | 10 min | 0.6 min in all | | |
-| faults | Supply with inverting drivers; LVS of the faulty layout; model with a wrong bank unit; logic bench with the decision inverted | 25 min | 3.3, 0.2, 4.5 and 1.3 min | 4.6 min (model) | 4.8 min (model) |
+| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 10 min a corner | 9.6 min | 9.7 min | 9.7 min |
+| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 2.5 min a corner | 2.3 min | 2.0 min | 2.7 min |
+| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 5 min | 5.2 min | | |
+| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 4.5 min a run | 4.0 and 3.8 min | 3.9 and 3.9 min | 4.7 and 3.9 min |
+| startup | Same chain at code 31, 10 mismatch samples | 0.5 min a sample | 0.43 to 0.52 min a sample | | |
+| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4.5 min together | 2.7 min | | 0.5 min |
+| model | 62 runs of the core with its buffer, the fit, and the model with the logic's RTL | 5 min a corner | 4.5 min | 4.4 min | 4.6 min |
+| buffer_loop, noise, varactor_bias | .ac loop gain; .noise with every phase-noise term; the varactor bias from power-down, .op and .noise | 1 min in all | 0.23 min | 0.22 min | 0.24 min |
+| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 6 min with the flow and logic bench | 1.4 min | | |
+| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.2 min | | |
+| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.8 min | | |
+| caytune_core | DRC, LVS, extraction and core_top | 1 min | 0.3 min in all | | |
+| faults | Supply with inverting drivers; LVS of the faulty layout; model with a wrong bank unit; logic bench with the decision inverted | 20 min in all | 3.2, under 0.1, 4.8 and 1.4 min | 4.9 min (model) | 5.1 min (model) |
 
 The times are the wall time of each run folder of that CI run, from its deck to
 its last log, while the other runs shared the 8 cores (the flow's from its
 first to its last file in `build/flow`); signoff reports no CPU time for each
-run. wake is over its own budget by up to 2.1 min a run, bands by up to 2.4
-min a corner, and supply with sleep by 0.3 min. They take that from the unused
-budgets of first and search, and the whole run stays at 117.6 of the 150
-core-minutes (signoff/pending).
+run. The budgets are those of the plan, rebased on the drawn core. first at
+fast is over its own budget by 0.2 min, search by 0.2 min, wake by up to
+0.2 min a run and one start-up sample by 0.02 min, while bands, supply with
+sleep, the model and the faults stay inside theirs, and the whole run takes
+115.9 of the 150 core-minutes (signoff/pending).
 
 Each bench's accuracy settings come from a recorded comparison against a
 tighter run (`doc/cpu.rst`). The decision, settling, band-table, merge, model-fit,
@@ -287,18 +297,16 @@ and 79.4 core-minutes while the corner grid shared the machine) landed every
 N in band at all 15 points.
 
 The whole CI run (`.ci/run`, with the build and the flow, the unit tests and
-both `signoff run`s) took 26 min 18 s of wall time and 117.6 core-minutes
-(115.7 user and 1.9 system, `time .ci/run`) on a clean clone of commit 7dd9fae
-with 8 cores. Both verdicts were as expected: SIGNOFF OPEN for caytune, with
-only the search rule margin failing and pending, and SIGNOFF PASS for
-caytune_core. Four earlier clean-clone runs of these benches on this machine
-(three with identical figures, the first before a change to the model bench's
-Kvco step) took 20 min 42 s to 25 min 7 s and 92.1 to 111.7 core-minutes of
-user CPU, so the CPU figures of one run here vary by about a quarter from run
-to run. A later clean-clone run, of commit cad02c0, which changed only
-how the model fit reads its transistor table, gave an identical values.csv
-and the same verdicts in 24 min 50 s and 113.0 core-minutes (111.3 user, 1.7
-system).
+both `signoff run`s) took 26 min 41 s of wall time and 115.9 core-minutes
+(114.2 user and 1.6 system, `time .ci/run` with an empty HOME) on a clean
+clone of commit bf67aae with 8 cores. Both verdicts were as expected:
+SIGNOFF OPEN for caytune, with only the bias generator's noise failing and
+pending, and SIGNOFF PASS for caytune_core. The clean-clone run of the
+commit before it, 9275bdb, took 24 min 14 s and 108.0 core-minutes and failed
+two checks that the next commit mends (doc/failures.rst 1.28): four path
+checks of the logic bench and the header of the layout fault's patch. Earlier
+clean-clone runs of this machine varied by about a quarter in CPU from run to
+run.
 
 Where the specification and the design review are satisfied, and what is not
 met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
