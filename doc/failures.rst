@@ -497,3 +497,20 @@ search, as it must, and four path checks of the bench found no trials (CI
 run of commit 9275bdb). The two calibrations that must search whatever N was
 retained before them now wake with recal high. The bench passes 203 of 203
 checks with the new typical parameters and with the previous ones.
+
+1.29 Bias nodes held by leakage alone in power-down
+---------------------------------------------------
+
+In the clean-clone CI runs of commits bf67aae and 18a4a66, signoff noted that
+the varactor_bias bench's first operating point at slow (power-down, -40 C)
+converged only by ngspice's transient fallback, after gmin and source
+stepping had failed. In power-down the bias node is set by the replica's
+sub-threshold current against the leakage of the opened sink, and the
+mirror's gate, reference resistor and footer nodes by leakage alone, which at
+ss and -40 C is a few attoamperes. Every figure of the bench is met, and the
+power-down level reached by the fallback (bias near vmid, 0.6 V) is the one
+that the tt and fast runs find directly. The intended fix is a PMOS in the
+varactor cell that ties the bias node to vmid while en is low, which draws
+nothing because the replica then has no gate drive, and an NMOS that ties
+the mirror's gate to vss; it changes the drawn core and stands in
+signoff/pending until it is drawn and the grid is run again.

@@ -304,9 +304,14 @@ SIGNOFF OPEN for caytune, with only the bias generator's noise failing and
 pending, and SIGNOFF PASS for caytune_core. The clean-clone run of the
 commit before it, 9275bdb, took 24 min 14 s and 108.0 core-minutes and failed
 two checks that the next commit mends (doc/failures.rst 1.28): four path
-checks of the logic bench and the header of the layout fault's patch. Earlier
-clean-clone runs of this machine varied by about a quarter in CPU from run to
-run.
+checks of the logic bench and the header of the layout fault's patch. The
+clean-clone run of commit 18a4a66, which changed only the records, gave an
+identical values.csv and the same verdicts in 27 min 21 s and 124.5
+core-minutes (122.8 user, 1.7 system); its run folders took longer than
+those above (bands 10.9 to 11.2 min a corner, first 2.3 to 3.2 min, search
+6.0 min, wake 3.7 to 4.9 min a run, start-up 0.44 to 0.64 min a sample,
+supply 3.3 and sleep 0.7 min, the model 4.3 to 4.8 min), so one run's CPU
+figures vary by about a quarter on this machine.
 
 Where the specification and the design review are satisfied, and what is not
 met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
