@@ -304,7 +304,8 @@ tuning window stays centred on 0.6 V. The mirror draws the replica's whole
 current from vmid, and in power-down footer switches open both of its legs,
 so vmid then feeds only leakage. The varactor_bias bench runs the varactor
 cell with its generator in the extracted core, with the tail off, from
-power-down through en; its figures are listed below.
+power-down through en. Its figures in the CI run of commit bf67aae (extracted
+core) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -348,14 +349,15 @@ signoff/pending (doc/failures.rst 1.25). Noise on vmid reaches the gates at
 unity gain and moves the frequency exactly as vtune does, so the noise
 required of the hold reference is given as a sensitivity equal to Kvco:
 L(1 MHz) = 20 log10(Kvco v / (sqrt(2) x 1 MHz)) for a density v on vmid. At
-the largest Kvco, 124.8 MHz/V at typical, 1 nV/sqrt(Hz) on vmid gives
+the largest Kvco at typical, 124.8 MHz/V (bands bench, extracted core, same
+run), 1 nV/sqrt(Hz) on vmid gives
 -141.1 dBc/Hz at 1 MHz.
 
 The phase-noise estimate of the noise bench sums four terms at 1 MHz: the
 tank's noise current (Leeson, no flicker corner), each gate's rppd, the
 generator and vmid's source, the last three through the bench's own Kvco at
 code 16 and 0.6 V (90.6, 104.5 and 86.7 MHz/V at typical, slow and fast).
-The terms are listed below.
+The terms in the CI run of commit bf67aae (extracted core) are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -311,7 +311,10 @@ core-minutes (122.8 user, 1.7 system); its run folders took longer than
 those above (bands 10.9 to 11.2 min a corner, first 2.3 to 3.2 min, search
 6.0 min, wake 3.7 to 4.9 min a run, start-up 0.44 to 0.64 min a sample,
 supply 3.3 and sleep 0.7 min, the model 4.3 to 4.8 min), so one run's CPU
-figures vary by about a quarter on this machine.
+figures vary by about a quarter on this machine. The clean-clone run of commit 4d6d69e,
+which changed only the records and signoff/pending, was also green with the
+same verdicts, in 26 min 7 s and 123.0 core-minutes (121.4 user, 1.6
+system).
 
 Where the specification and the design review are satisfied, and what is not
 met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
