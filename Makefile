@@ -18,12 +18,17 @@ CORNER_JOBS ?= 4
 MODEL_SIM   := $(BUILD)/model/Vcaytune_model_tb
 MODEL_SRC   := benches/model/model_tb.sv rtl/caytune_vco_model.sv rtl/caytune_cal.sv
 
+# the drawn blocks, each with the leaf cells of its LVS schematic
+BLOCKS      := caytune_core caytune_buffer caytune_prescaler
+LVS_caytune_core      := caytune_pair caytune_tail caytune_bank caytune_varactor caytune_core
+LVS_caytune_buffer    := caytune_buffer
+LVS_caytune_prescaler := caytune_tspc caytune_prescaler
+LAYOUTS     := $(patsubst %,$(BUILD)/layout/%.gds,$(BLOCKS))
+LVS_SCH     := $(patsubst %,$(BUILD)/lvs/%.spice,$(BLOCKS))
+EXTRACTED   := $(patsubst %,$(BUILD)/extracted/%_fingers.spice,$(BLOCKS))
 LAYOUT      := $(BUILD)/layout/caytune_core.gds
-CORE_SCH    := $(BUILD)/lvs/caytune_core.spice
-CORE_CELLS  := $(patsubst %,$(BUILD)/xschem/caytune_%.spice,pair tail bank varactor)
-CORE_PEX    := $(BUILD)/extracted/caytune_core_fingers.spice
 
-.PHONY: all build netlist cosim logic flow layout model-bench unit typ test corners core model cal-sweep clean
+.PHONY: all build netlist cosim logic flow layout rules model-bench unit typ test corners core buffer prescaler model cal-sweep clean
 
 all: build
 
@@ -65,25 +70,33 @@ $(MODEL_SIM): $(MODEL_SRC)
 	    $(MODEL_SRC) >$(BUILD)/model/build.log 2>&1 \
 	    || { cat $(BUILD)/model/build.log; exit 1; }
 
-# the tank core's layout (Magic, kit generators), its schematic for LVS and
-# its extraction with each device's fingers joined, which the benches simulate
-layout: $(LAYOUT) $(CORE_SCH) $(CORE_PEX)
+# each drawn block's layout (Magic, kit generators), its schematic for LVS
+# and its extraction with each device's fingers joined, which the benches
+# simulate
+layout: $(LAYOUTS) $(LVS_SCH) $(EXTRACTED)
 
-$(LAYOUT): layout/caytune_core.tcl scripts/layout.sh scripts/layout_gds.py $(CORE_CELLS)
-	./scripts/layout.sh
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl scripts/layout.sh scripts/layout_gds.py $(NETLISTS)
+	./scripts/layout.sh $*
 
-$(CORE_SCH): spice/caytune_core.spice scripts/core_schematic.sh $(CORE_CELLS)
-	./scripts/core_schematic.sh $@
+$(BUILD)/lvs/%.spice: scripts/lvs_schematic.sh $(NETLISTS) $(wildcard spice/*.spice)
+	./scripts/lvs_schematic.sh $@ $(LVS_$*)
 
-$(CORE_PEX): $(LAYOUT) $(CORE_SCH) scripts/merge_fingers.py
-	signoff extract -D extraction= --to $(BUILD)/extracted signoff/caytune_core.toml caytune_core
-	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/caytune_core.spice $@
+$(BUILD)/extracted/%_fingers.spice: $(BUILD)/layout/%.gds $(BUILD)/lvs/%.spice scripts/merge_fingers.py
+	signoff extract -D extraction= --to $(BUILD)/extracted signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+
+# LU.b and the wide-metal spacing, which the kit's deck leaves out, on every
+# drawn block
+rules: $(LAYOUTS)
+	@status=0; for block in $(BLOCKS); do \
+	  $(PYTHON) scripts/layout_rules.py $(BUILD)/layout/$$block.gds $$block || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
-unit: build
+unit: build rules
 	./scripts/check_generated.sh
 	$(PYTHON) -m pytest -q tests
 
@@ -102,6 +115,12 @@ core: build
 	signoff run signoff/caytune_core.toml
 	signoff sim $(CONFIG) bands --corner tt --out $(BUILD)/core_bands
 	signoff sim $(CONFIG) startup --corner tt --out $(BUILD)/core_startup
+
+# the drawn buffer and prescaler: the project's rule script, DRC, LVS,
+# extraction and each block's own row
+buffer prescaler: build
+	$(PYTHON) scripts/layout_rules.py $(BUILD)/layout/caytune_$@.gds caytune_$@
+	signoff run signoff/caytune_$@.toml
 
 test: unit
 	@status=0; for config in signoff/*.toml; do \

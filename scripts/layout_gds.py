@@ -1,7 +1,7 @@
-"""Finish the GDS that Magic writes for caytune_core: add EXTBlock (111/0)
-over each rppd body, which Magic leaves out (signoff-notes.md section 4).
+"""Finish the GDS that Magic writes for a drawn block: add EXTBlock (111/0)
+over each rppd body, which Magic leaves out.
 
-    python layout_gds.py IN.gds OUT.gds
+    python layout_gds.py IN.gds OUT.gds [TOPCELL]   (default caytune_core)
 """
 import sys
 
@@ -9,13 +9,14 @@ import klayout.db as db
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: layout_gds.py IN.gds OUT.gds")
+    if len(argv) not in (3, 4):
+        sys.exit("usage: layout_gds.py IN.gds OUT.gds [TOPCELL]")
+    name = argv[3] if len(argv) == 4 else "caytune_core"
     layout = db.Layout()
     layout.read(argv[1])
     top = layout.top_cell()
-    if top is None or top.name != "caytune_core":
-        sys.exit("layout_gds.py: no top cell caytune_core in " + argv[1])
+    if top is None or top.name != name:
+        sys.exit(f"layout_gds.py: no top cell {name} in {argv[1]}")
     polyres = layout.find_layer(128, 0)
     salblock = layout.find_layer(28, 0)
     extblock = layout.layer(111, 0)
