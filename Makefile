@@ -122,11 +122,20 @@ buffer prescaler: build
 	$(PYTHON) scripts/layout_rules.py $(BUILD)/layout/caytune_$@.gds caytune_$@
 	signoff run signoff/caytune_$@.toml
 
+# caytune.toml on every core, and each drawn block's own configuration
+# beside it on one core; every verdict counts
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 test: unit
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p $(BUILD)/test; status=0; jobs=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j 1 $$config > $(BUILD)/test/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	echo "signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  echo "signoff run signoff/$${job#*:}.toml"; cat $(BUILD)/test/$${job#*:}.log; \
 	done; exit $$status
 
 # The model against the transistors at every corner. Each run's parameter

@@ -1,6 +1,7 @@
 * bands: band table of the core with its buffer load
 
 .include $ROOT/spice/caytune_core.spice
+.include $ROOT/spice/caytune_prescaler.spice
 .include $ROOT/spice/caytune_inductor.spice
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/bankdrive.spice

@@ -1,6 +1,7 @@
 * noise: tank and varactor bias noise at the core's bias point, code 16, 0.6 V
 
 .include $ROOT/spice/caytune_core.spice
+.include $ROOT/spice/caytune_prescaler.spice
 .include $ROOT/spice/caytune_inductor.spice
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/bankdrive.spice
@@ -23,14 +24,13 @@ rtune   vtr     vt      1k
 vmid    vmr     0       0.6
 rmid    vmr     vm      100
 
-* circuit with its buffer load
+* circuit down to the prescaler
 xref    iref    vdd vdd                                                    bench_reference
 xdrive  c0 c1 c2 c3 c4 b0 b1 b2 b3 b4 vdd 0                             bench_bankdrive
 xcore   outp outn iref en vt vm b0 b1 b2 b3 b4 vdd 0                    caytune_core
 xind    outp outn vdd                                                  caytune_inductor
 xbuf    outp outn en clk vdd 0                                         caytune_buffer
-xclkload clk_load clk vdd 0                                            sg13g2_inv_1
-cclkload clk_load 0     2f
+.include $ROOT/benches/lib/prescaler_load.spice
 
 * test current into the tank, and the rppd noise check
 itank   outp    outn    dc 0 ac 1

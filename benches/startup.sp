@@ -1,6 +1,7 @@
 * startup: start-up at code 31 with mismatch
 
 .include $ROOT/spice/caytune_core.spice
+.include $ROOT/spice/caytune_prescaler.spice
 .include $ROOT/spice/caytune_inductor.spice
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/bankdrive.spice

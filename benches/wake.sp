@@ -1,6 +1,7 @@
 * wake: wake-up with the code retained, ends of the tail-current groups
 
 .include $ROOT/spice/caytune_core.spice
+.include $ROOT/spice/caytune_prescaler.spice
 .include $ROOT/spice/caytune_inductor.spice
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/bankdrive.spice

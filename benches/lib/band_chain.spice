@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* band_chain.spice   core with its buffer load, kicked from its operating point
+* band_chain.spice   core, buffer and prescaler, kicked from its operating point
 * ----------------------------------------------------------------------------
 
 * supply and enable
@@ -31,7 +31,7 @@ xdrive  c0 c1 c2 c3 c4 b0 b1 b2 b3 b4 vdd 0                bench_bankdrive
 xcore   outp outn iref en vt vm b0 b1 b2 b3 b4 vdd 0       caytune_core
 xind    outp outn vdd                                      caytune_inductor
 xbuf    outp outn en clk vdd 0                             caytune_buffer
-cclk    clk   0  10f
+.include $ROOT/benches/lib/prescaler_load.spice
 
 * kick from the operating point, sized to start near the final amplitude,
 * because the top codes grow slowly and a 10 ns run would read them early

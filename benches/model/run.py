@@ -4,7 +4,7 @@
 """Command of the model bench, run by signoff once for each corner.
 
 The transistor decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the
-extracted core and the buffer's schematic). Their tables set the model's
+extracted core, buffer and prescaler). Their tables set the model's
 parameters, which are written to caytune_vco_model.params in the run folder,
 and the model, compiled with the logic's RTL, is then judged against them.
 """
@@ -16,15 +16,12 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
+import spicerun  # noqa: E402
 import vcofit  # noqa: E402
 
 SIMULATOR = os.path.join(ROOT, "build", "model", "Vcaytune_model_tb")
 PARAMETERS = "caytune_vco_model.params"
-OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-
-
-class BenchError(RuntimeError):
-    pass
+BenchError = spicerun.BenchError
 
 
 # ----------------------------------------------------------------------------
@@ -32,30 +29,10 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def spice(work, deck, pdk_root):
-    text = open(os.path.join(HERE, deck)).read()
-    for name, value in (("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"]),
-                        ("$SIGNOFF_NETLIST", os.environ["SIGNOFF_NETLIST"]),
-                        ("$PDK_ROOT", pdk_root), ("$ROOT", ROOT)):
-        text = text.replace(name, value)
-    with open(os.path.join(work, deck), "w") as out:
-        out.write(text)
-    log = os.path.join(work, deck.replace(".sp", ".log"))
-    with open(log, "w") as output:
-        status = subprocess.call(["ngspice", "-b", deck], cwd=work, stdout=output,
-                                 stderr=subprocess.STDOUT)
-    if status != 0:
-        raise BenchError(f"ngspice {deck} exited {status} (see {log})")
-    errors = [line for line in open(log) if line.lower().startswith("error")]
-    if errors:
-        raise BenchError(f"ngspice {deck}: {errors[0].strip()}")
+    spicerun.spice(work, os.path.join(HERE, deck), pdk_root)
 
 
-def spiceinit(work, pdk_root):
-    osdi = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(work, ".spiceinit"), "w") as out:
-        out.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-        for name in OSDI:
-            out.write(f"osdi {os.path.join(osdi, name + '.osdi')}\n")
+spiceinit = spicerun.spiceinit
 
 
 # ----------------------------------------------------------------------------

@@ -42,8 +42,7 @@ xenbuf  en      en_in   vdd 0                              sg13g2_buf_2
 xcore   outp outn iref en vtune vmid b0 b1 b2 b3 b4 vdd 0  caytune_core
 xind    outp outn vdd                                      caytune_inductor
 xbuf    outp outn en clk vdd 0                             caytune_buffer
-cstage  clk     0       10f
-cwire   clk     0       2f
+.include $ROOT/benches/lib/prescaler_load.spice
 
 * 6 fC into one side once the tail is biased, a few mV across the tank
 ikick   outp    0       pwl(0 0 {tkick} 0 {tkick+0.1n} 30u {tkick+0.3n} 0)
