@@ -158,31 +158,6 @@ The logic's sequence is given below.
    * - ref stops inside a window
      - A count that saturates is discarded and that bit's window starts again at the next ref edge, so hold stays high and done low until a full window is counted.
 
-The model's ports are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 12 73
-
-   * - Port
-     - Type
-     - Function
-   * - en
-     - logic, in
-     - Enable; the envelope grows from its start level after en rises
-   * - code[4:0]
-     - logic, in
-     - Bank code
-   * - vtune
-     - real, in
-     - Tuning voltage in V
-   * - div8
-     - logic, out
-     - Toggles every four tank cycles once the envelope would clock the buffer; low while en is low
-   * - amp
-     - real, out
-     - Differential peak amplitude of the tank in V
-
 4. Operating conditions
 =======================
 
@@ -490,6 +465,45 @@ the plusarg +vco_params=FILE), and the model bench writes that file at each
 corner from runs of the extracted core. The files of the sign-off corners
 are kept in model/ by `make model`.
 
+The model's ports are listed below. Every output is defined in power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 11 9 67
+
+   * - Port
+     - Direction
+     - Type
+     - Function
+   * - en
+     - in
+     - logic
+     - Enable. The envelope grows from its start level after en rises.
+   * - code[4:0]
+     - in
+     - logic
+     - Bank code
+   * - vtune
+     - in
+     - real
+     - Tuning voltage in V
+   * - clk
+     - out
+     - logic
+     - Tank clock, rising at every tank cycle once the envelope would clock the buffer. It is low while en is low.
+   * - div8
+     - out
+     - logic
+     - Toggles at every fourth rising edge of clk, so it stays locked to clk at one eighth of its rate. It is low while en is low.
+   * - amp
+     - out
+     - real
+     - Differential peak amplitude of the tank in V
+   * - freq
+     - out
+     - real
+     - Tank frequency in MHz at the present code and vtune, 0.0 while en is low
+
 The tank capacitance is
 
     C(code, vtune) = C0(vtune) + sum over set bits k of S_k(vtune) + R(vtune) q(code)
@@ -511,9 +525,12 @@ After en rises the envelope grows as a van der Pol oscillator,
     a(t) = A / sqrt(1 + ((A / a0)^2 - 1) exp(-2 t / tau))
 
 with tau taken between its values at codes 0 and 31 by the code's share of
-the bank. div8 stays low until a(t) reaches the amplitude at which the
-buffer first follows the tank, then toggles every four tank cycles, each at
-the frequency of its moment. The parameter file's keys are listed below.
+the bank. clk and div8 stay low until a(t) reaches the amplitude at which
+the buffer first follows the tank. From then on a phase accumulator counts
+tank cycles at the frequency of each moment, and a change of code or vtune
+between edges moves the next edge without a phase step. clk rises at each
+whole cycle and falls half a cycle later, and div8 toggles at every fourth
+rise. The parameter file's keys are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -10,12 +10,15 @@ module caytune_vco_model #(
     input  logic       en,
     input  logic [4:0] code,
     input  real        vtune,
+    output logic       clk,
     output logic       div8,
-    output real        amp
+    output real        amp,
+    output real        freq
 );
 
     localparam int  LEVELS = 5;
     localparam real PI     = 3.14159265358979;
+    localparam real SLACK  = 1.0e-4;
 
     // Curves: the tank at code 0 (fixed capacitance, load and varactor),
     // the step of each bit, and what code 31 holds beyond its five bits
@@ -226,8 +229,37 @@ module caytune_vco_model #(
     string path;
     real   bank;
     real   started;
+    bit    loaded = 1'b0;
+
+    // phase accumulator, in tank cycles and GHz
+    real   phase      = 0.0;
+    real   phase_time = 0.0;
+    real   rate       = 0.0;
+    int    half;
+
+    function automatic void advance();
+        phase      += rate * ($realtime - phase_time);
+        phase_time  = $realtime;
+    endfunction
+
+    function automatic void retune();
+        advance();
+        rate = (en === 1'b1) ? frequency(code, vtune) * 1.0e-9 : 0.0;
+        freq = rate * 1.0e3;
+    endfunction
+
+    // A change of code or vtune is counted into the phase at the old rate up
+    // to its moment. The wait already running is not shortened, so after a
+    // rise in frequency one edge comes late by at most half a cycle times the
+    // relative step, and the edges after it fall where the phase puts them.
+    always @(en or code or vtune) if (loaded) retune();
 
     initial begin
+        clk  = 1'b0;
+        div8 = 1'b0;
+        amp  = 0.0;
+        freq = 0.0;
+
         path = PARAMS;
         void'($value$plusargs("vco_params=%s", path));
         read_parameters(path);
@@ -236,28 +268,46 @@ module caytune_vco_model #(
         bank = 0.0;
         for (int k = 0; k < 5; k++) bank += curves[STEP + k][LEVELS/2];
         for (int k = 0; k < 5; k++) share[k] = curves[STEP + k][LEVELS/2] / bank;
+        loaded = 1'b1;
 
-        div8 = 1'b0;
-        amp  = 0.0;
         forever begin
+            clk  = 1'b0;
             div8 = 1'b0;
             amp  = 0.0;
+            retune();
             wait (en === 1'b1);
             started = $realtime;
+            retune();
 
-            // The tank runs while en is high. div8 is still until the
-            // envelope clocks the buffer, then toggles every four tank cycles,
-            // each at the frequency of the code and tuning of its moment.
-            while (en === 1'b1) begin
+            // envelope below the buffer's threshold
+            amp = envelope(code, vtune, $realtime - started);
+            while (en === 1'b1 && amp < buffer_amp) begin
+                #0.1;
                 amp = envelope(code, vtune, $realtime - started);
-                if (amp < buffer_amp) begin
-                    #0.1;
-                end else begin
-                    for (int cycle = 0; cycle < 4 && en === 1'b1; cycle++) begin
-                        #(1.0e9 / frequency(code, vtune));
-                        amp = envelope(code, vtune, $realtime - started);
-                    end
-                    if (en === 1'b1) div8 = ~div8;
+            end
+
+            // clk rises at each whole tank cycle and div8 toggles with every
+            // fourth rise
+            phase      = 0.0;
+            phase_time = $realtime;
+            half       = 0;
+            if (en === 1'b1) clk = 1'b1;
+            while (en === 1'b1) begin
+                half++;
+                advance();
+
+                // A wait rounded to the 1 fs step can end just short of its
+                // edge, so the edge is taken within SLACK cycles of it.
+                while (en === 1'b1 && phase < 0.5 * real'(half) - SLACK) begin
+                    #((0.5 * real'(half) - phase) / rate);
+                    advance();
+                end
+                if (en !== 1'b1) break;
+
+                clk = ~clk;
+                if (half % 2 == 0) begin
+                    amp = envelope(code, vtune, $realtime - started);
+                    if (half % 8 == 0) div8 = ~div8;
                 end
             end
         end

@@ -30,9 +30,11 @@ module caytune_model_tb;
     logic [4:0]  cal_code;
     logic        hold;
     logic        done;
+    logic        clk;
     logic        div8;
     real         vtune;
     real         amp;
+    real         freq;
 
     assign code  = by_logic ? cal_code : set_code;
     assign vtune = (by_logic && hold) ? 0.6 : set_tune;
@@ -41,8 +43,10 @@ module caytune_model_tb;
         .en    (en),
         .code  (code),
         .vtune (vtune),
+        .clk   (clk),
         .div8  (div8),
-        .amp   (amp)
+        .amp   (amp),
+        .freq  (freq)
     );
 
     caytune_cal cal (

@@ -28,6 +28,8 @@ module caytune_logic_bench #(
     localparam int  SEARCH_STEPS  = 60000;
     localparam int  WAKE_STEPS    = 2000;
     localparam int  CODE_LOG      = 64;
+    localparam real CLOCK_WAKE_NS = 100.0;
+    localparam real CLOCK_GATE_NS = 1000.0;
 
     // ------------------------------------------------------------------------
     // Logic and VCO model
@@ -42,8 +44,10 @@ module caytune_logic_bench #(
     logic [4:0]  code;
     logic        hold;
     logic        done;
+    logic        clk;
     real         vtune     = TUNE_CENTRE;
     real         amp;
+    real         freq;
 
     caytune_cal dut (
         .\ref  (ref_clock),
@@ -61,8 +65,29 @@ module caytune_logic_bench #(
         .en    (en),
         .code  (code),
         .vtune (vtune),
+        .clk   (clk),
         .div8  (div8),
-        .amp   (amp)
+        .amp   (amp),
+        .freq  (freq)
+    );
+
+    // a second model, driven directly, for the full-rate clock
+    logic       probe_en   = 1'b0;
+    logic [4:0] probe_code = 5'd0;
+    real        probe_tune = TUNE_CENTRE;
+    logic       probe_clk;
+    logic       probe_div8;
+    real        probe_amp;
+    real        probe_freq;
+
+    caytune_vco_model #(.PARAMS(PARAMS)) probe (
+        .en    (probe_en),
+        .code  (probe_code),
+        .vtune (probe_tune),
+        .clk   (probe_clk),
+        .div8  (probe_div8),
+        .amp   (probe_amp),
+        .freq  (probe_freq)
     );
 
     // ------------------------------------------------------------------------
@@ -227,6 +252,12 @@ module caytune_logic_bench #(
 
     always @(posedge div8) div8_edges++;
 
+    int probe_clk_rises  = 0;
+    int probe_div8_rises = 0;
+
+    always @(posedge probe_clk)  probe_clk_rises++;
+    always @(posedge probe_div8) probe_div8_rises++;
+
     // Once hold has risen in a wake it must stay high, with done low, at
     // every div8 edge until done rises.
     always @(posedge div8) begin
@@ -380,6 +411,35 @@ module caytune_logic_bench #(
               $sformatf("%0d div8 cycles, %0.1f ns", edges_to_done, done_rise - wake_time));
         check({name, ": retained code"}, code === 5'(kept),
               $sformatf("code=%0d kept=%0d", code, kept));
+    endtask
+
+    // clk rises over a 1 us gate must agree with freq within one count, freq
+    // with the model's own frequency and div8 with an eighth of clk
+    task automatic clock_count(input int band, input real level);
+        int  clocks;
+        int  divided;
+        real mhz;
+        real model_mhz = probe.frequency(5'(band), level) / 1.0e6;
+        real expected;
+        probe_code = 5'(band);
+        probe_tune = level;
+        probe_en   = 1'b1;
+        #(CLOCK_WAKE_NS);
+        clocks  = probe_clk_rises;
+        divided = probe_div8_rises;
+        mhz     = probe_freq;
+        #(CLOCK_GATE_NS);
+        clocks   = probe_clk_rises - clocks;
+        divided  = probe_div8_rises - divided;
+        expected = mhz * CLOCK_GATE_NS / 1000.0;
+        check($sformatf("clk at code %0d and %0.1f V: count over 1 us against freq", band, level),
+              mhz > 0.0 && mhz > model_mhz * (1.0 - 1.0e-9) && mhz < model_mhz * (1.0 + 1.0e-9)
+              && real'(clocks) > expected - 1.0 && real'(clocks) < expected + 1.0
+              && 8 * divided >= clocks - 8 && 8 * divided <= clocks + 8,
+              $sformatf("%0d clk rises, %0d div8 rises, freq %0.3f MHz, model %0.3f MHz",
+                        clocks, divided, mhz, model_mhz));
+        probe_en = 1'b0;
+        #(CLOCK_WAKE_NS);
     endtask
 
     task automatic reset_pulse();
@@ -725,6 +785,19 @@ module caytune_logic_bench #(
         end
         check("rule on the model keeps N=1900 to 2100 inside the band", misses == 0,
               $sformatf("%0d misses, least margin %0.2f MHz", misses, least));
+
+        // --------------------------------------------------------------------
+        // Full-rate clock of the model
+        // --------------------------------------------------------------------
+
+        for (int band = 0; band < 32; band += 31) begin
+            clock_count(band, TUNE_LOW);
+            clock_count(band, TUNE_HIGH);
+        end
+        check("model in power-down: clk and div8 low, freq and amp zero",
+              probe_clk === 1'b0 && probe_div8 === 1'b0 && probe_freq == 0.0 && probe_amp == 0.0,
+              $sformatf("clk=%b div8=%b freq=%0.3f amp=%0.3f", probe_clk, probe_div8, probe_freq,
+                        probe_amp));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -9,15 +9,19 @@ module model_probe_tb;
     logic       en   = 1'b0;
     logic [4:0] code = 5'd0;
     real        vtune = 0.6;
+    logic       clk;
     logic       div8;
     real        amp;
+    real        freq;
 
     caytune_vco_model vco (
         .en    (en),
         .code  (code),
         .vtune (vtune),
+        .clk   (clk),
         .div8  (div8),
-        .amp   (amp)
+        .amp   (amp),
+        .freq  (freq)
     );
 
     real start;
