@@ -27,9 +27,12 @@ def spice(work, deck, pdk_root):
     with open(os.path.join(work, name), "w") as out:
         out.write(text)
     log = os.path.join(work, name.replace(".sp", ".log"))
+    # the libraries that the deck includes name $ROOT too, which ngspice
+    # reads from the environment
+    environment = dict(os.environ, ROOT=ROOT, PDK_ROOT=pdk_root)
     with open(log, "w") as output:
         status = subprocess.call(["ngspice", "-b", name], cwd=work, stdout=output,
-                                 stderr=subprocess.STDOUT)
+                                 stderr=subprocess.STDOUT, env=environment)
     if status != 0:
         raise BenchError(f"ngspice {name} exited {status} (see {log})")
     errors = [line for line in open(log) if line.lower().startswith("error")]

@@ -14,8 +14,9 @@ it. Each finding below gives its failing case, severity, fix and the test or
 run that covers it. DR-1 to DR-9 come from the first review, DR-10 to DR-13
 from a second reading of the logic's sequences, DR-14 to DR-24 from the
 review of the first cut and of the revised plan, and DR-25 to DR-27 and DR-29
-to DR-32 from the review of the work beyond the specification (the tuning
-window, the coverage, the skewed corners and the CPU table).
+to DR-33 from the review of the work beyond the specification (the tuning
+window, the coverage, the skewed corners, the CPU table, the model's clock and
+the drawn buffer and prescaler).
 
 1.1 First review
 ----------------
@@ -189,8 +190,8 @@ followed it, are listed below.
 -----------------------------------------------
 
 The findings on the tuning window, the coverage, the skewed corners and the
-CPU table are listed below. DR-28 and DR-33 concern the model's clock and the
-drawn buffer and prescaler, which are not built yet.
+CPU table are listed below, with DR-28 on the model's clock and DR-33 on the
+drawn buffer and prescaler.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +217,11 @@ drawn buffer and prescaler, which are not built yet.
      - The phase-noise estimate leaves out the gate bias and the gate resistors, about 4 dB.
      - pn_1mhz sums the tank, the gate resistors, the bias generator and vmid's 100 ohm source through the measured Kvco, and prints each term.
      - noise at every corner, tests/test_leeson.py.
+   * - DR-28
+     - medium
+     - The synthesizer's chip simulations divide the full-rate clock, but the model gives only div8 and a frequency, so its divider has no VCO clock.
+     - The model gains clk, a square wave from a phase accumulator locked 8:1 to div8, and freq, its frequency in MHz as a real.
+     - Four logic-bench checks that count clk over a window at codes 0 and 31 and vtune 0.3 and 0.9 V and agree with freq within one count (logic_bench).
    * - DR-29
      - medium
      - The CPU budgets predate the drawn core, and wake and bands ran over them.
@@ -236,3 +242,8 @@ drawn buffer and prescaler, which are not built yet.
      - In power-down a replica whose bias node is clamped to vss draws about seven times its active current from vmid, and the sleep row sees only vdd.
      - Footer switches open both mirror legs and the bias node is not clamped, so the replica holds it near vmid on leakage alone; a source switch at 0.6 V had too little gate drive (doc/failures.rst 1.26). The sleep figure adds the magnitude of the vmid current.
      - varactor_bias.vmid_sleep_na (at most 10 nA) at every corner, and sleep at fast with vmid at 0.6 V through 100 ohm.
+   * - DR-33
+     - low
+     - The kit's deck leaves out LU.b and the wide-metal spacing, and the project's script for them ran only on the core, so a drawn buffer or prescaler could break either rule unseen.
+     - scripts/layout_rules.py runs on every drawn block.
+     - make rules, which make unit and so CI run, and make core, make buffer and make prescaler.

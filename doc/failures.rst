@@ -514,3 +514,65 @@ varactor cell that ties the bias node to vmid while en is low, which draws
 nothing because the replica then has no gate drive, and an NMOS that ties
 the mirror's gate to vss; it changes the drawn core and stands in
 signoff/pending until it is drawn and the grid is run again.
+
+1.30 A bank bit set just before enable joined the tank late
+-----------------------------------------------------------
+
+At ss, 1.08 V, 85 C (wcs) the first bench's tank grew at 2.13 GHz for
+20 ns, then fell to 1.87 GHz within 2 ns while its amplitude dropped from 32
+to 18 mV, and div8 lost an edge there (scratch copy of the first deck at that
+point of make corners, extracted core, probing the bank's switch nodes). The
+reset sets code 10000 2 ns before en, and bit 4's switch node, lifted above
+vdd by the gate's step, was pulled down only by the 0.15 / 3 um bias NMOS of
+each unit, so the switch turned on 15 ns into the start-up. The bias NMOS
+conducts only while its bit is set, when the closed switch shorts the two
+sides, so its resistance costs no tank loss. Its length was cut from 3 to
+0.5 um, which takes the switch node below 0.1 V within 7 ns of the bit's
+rise at that point, before the tank has grown. The PMOS, which sets the off
+state's loss, keeps 0.15 / 3 um.
+
+1.31 A mid-rail clock while the tank starts
+-------------------------------------------
+
+With the bank fixed, the same run still counted one div8 half-period of 5.8
+tank cycles at 28 ns. Every stage of the buffer sits at its own trip point
+while the tank swing is small, so clk rested near 0.55 V for about 5 ns,
+and the prescaler's first TSPC stage toggled on it at random. A Schmitt
+trigger in stage 3 removed the glitch in a scratch run, but the buffer drawn
+alone then showed that clk's duty at ss, 1.08 V, -40 C and 2.35 GHz was
+75.3% (the buffer_duty row, 40 to 60%): there stages 1 and 2 draw about
+11 uA, their outputs are slow and offset against the next trip point, and
+the schematic tolerated only about 1 fF of wiring a node. Doubling stage 1
+or stage 2 and a footer in stage 3 were tried on the schematic and were not
+enough (62.6% and 66.5% with 5 fF a node). A cross-coupled latch of 2 / 1 um
+inverters between the two sides' stage-3 outputs mends both. It holds o3p
+and o3n at opposite rails, so clk stays at a rail until the tank swing flips
+it, and it sets the edges where the two sides cross, which puts the duty at
+48.6 to 50.8% at every corner and temperature (signoff run of
+caytune_buffer.toml, extracted). 1 / 0.5 um gave 63.5% and 4 / 2 um 35.0% at
+the worst point. In power-down both stage-3 outputs are high, and the
+latch's NMOS then drew 975 uA at fast (sleep bench), so each half has a
+3 um footer on en.
+
+1.32 Buffer and prescaler too slow in their first drawing
+---------------------------------------------------------
+
+The first layouts of the buffer and the prescaler used the core's rows, with
+a Metal3 bus a net joined to trunks beside the rows. They passed DRC and LVS,
+but put 10 to 28 fF on each buffer stage's output and about 300 fF on the
+prescaler, whose highest dividing clock fell to 2500 MHz at typical (8000 MHz
+on the schematic), and at the slow corner clk stopped toggling. Both were
+redrawn as standard-cell columns, NMOS under PMOS with the stage's input and
+output between them, which put 4.6 to 7.7 fF on each buffer node and 60 fF
+on the whole prescaler.
+
+1.33 Operating points on nodes with no DC path
+----------------------------------------------
+
+The buffer's own bench failed its operating point at ss, 1.08 V, -40 C,
+because the extraction leaves each resistor body as a node held by 1e15 ohm
+and the prescaler's TSPC stack nodes float at either clock level. The
+buffer's configuration adds rshunt = 1e12 (1 pA/V to ground from every
+node), which moved the duty by under 0.001% where both runs converged, and
+the prescaler's bench starts each frequency step from zero (uic) and skips
+eight clock periods before it judges div8.

@@ -38,7 +38,7 @@ set CELL caytune_buffer
 # ----------------------------------------------------------------------------
 # Sizes, read from the netlisted cell: w per finger, l, fingers
 # ----------------------------------------------------------------------------
-foreach dev {MP1 MN1 MF1 MC1 MP2 MN2 MF2 MP3 MN3 MP4 MN4 MLP MLN} {
+foreach dev {MP1 MN1 MF1 MC1 MP2 MN2 MF2 MP3 MN3 MP4 MN4 MLP MLN MFL} {
     set S($dev) [netsize $CELL ${dev}P]
     if {[netsize $CELL ${dev}N] ne $S($dev)} {
         error "caytune_buffer: ${dev}N is not the size of ${dev}P; the two sides are drawn as mirror images"
@@ -180,7 +180,7 @@ for {set k 3} {$k >= 0} {incr k -1} {
     set x [expr {$x - $r - $l - $CGAP}]
     if {$k == 3} {
         # the latch half, between stages 3 and 4
-        lassign [colspan [list [list nmos $S(MLN)] [list pmos $S(MLP)]]] l r
+        lassign [colspan [list [list nmos $S(MLN)] [list pmos $S(MLP)] [list nmos $S(MFL)]]] l r
         set XLATCH [expr {$x - $r}]
         set x [expr {$x - $r - $l - $CGAP}]
     }
@@ -262,10 +262,10 @@ foreach out $OUT k {1 2 3 4} {
 stack [dict get $BAND clk] $YD 2 4
 dict lappend TRUNKY clk $YD
 
-# the latch half MLNP, MLPP: a stage column whose output is o3p, its drains on
-# o3p's drain bar; its gate (o3n, from the inn side) rises on Metal3 over the
-# bar, so that it cannot touch it
-set ln [mosat nmos $S(MLN) $XLATCH $YGN 0 [stripes [lindex $S(MLN) 2] vss o3p]]
+# the latch half MLNP, MLPP with its footer MFLP: a stage column whose output
+# is o3p, its drains on o3p's drain bar; its gate (o3n, from the inn side)
+# rises on Metal3 over the bar, so that it cannot touch it
+set ln [mosat nmos $S(MLN) $XLATCH $YGN 0 [stripes [lindex $S(MLN) 2] flp o3p]]
 set lp [mosat pmos $S(MLP) $XLATCH $YGP 1 [stripes [lindex $S(MLP) 2] vdd o3p]]
 lappend NDEV $ln; lappend PDEV $lp
 set XLG [expr {$XLATCH - 0.45}]
@@ -276,8 +276,16 @@ foreach d [list $ln $lp] y [list $YGN $YGP] {
 vwire metal3 $XLG $YGN $YGP 0.3
 drop2 $ln o3p $YD
 drop2 $lp o3p $YD
-stub1 $ln vss $YVSS
 stub1 $lp vdd $YVDD
+set f [mosat nmos $S(MFL) $XLATCH $YGF 0 [stripes [lindex $S(MFL) 2] vss flp]]
+lappend FDEV $f
+set xf [concat [drop2 $ln flp $YF] [drop2 $f flp $YF]]
+hwire metal2 $YF [tcl::mathfunc::min {*}$xf] [tcl::mathfunc::max {*}$xf] 0.3
+stub1 $f vss $YVSS
+set xg [expr {$XLATCH - 0.8}]
+gatevia $f $xg
+stack $xg $YGF 2 3
+dict lappend LINE en [list $YGF $xg]
 
 # the clamp MC1, upright between stages 1 and 2: source (left) up to vdd,
 # drain (right) down to o1p's bar, gate contact on top to its en line

@@ -135,7 +135,8 @@ C {lab_pin.sym} 320 1300 0 1 {name=l80 lab=vss}
 T {latch, 1 / 2 um, cross-coupled on o3p and o3n
 Pulls the two sides' stage-3 outputs to opposite edges, so clk keeps a 50% duty where the
 stages are slow and offset (slow corner, -40 C, 2.35 GHz), and holds clk at a rail until the
-tank swing flips it: the prescaler never sees a mid-rail clock while the tank starts.} 640 1060 0 0 0.25 0.25 {}
+tank swing flips it: the prescaler never sees a mid-rail clock while the tank starts.
+Its NMOS sit on a 3 um footer on en, because both o3 nodes are high in power-down.} 640 1060 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1140 0 0 {name=MLPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1110 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 580 1140 0 0 {name=l108 lab=o3n}
@@ -144,7 +145,7 @@ C {lab_pin.sym} 620 1140 0 1 {name=l110 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=MLNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 1 {name=l111 lab=o3p}
 C {lab_pin.sym} 580 1300 0 0 {name=l112 lab=o3n}
-C {lab_pin.sym} 620 1330 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 620 1330 0 1 {name=l113 lab=flp}
 C {lab_pin.sym} 620 1300 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1140 0 0 {name=MLPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1110 0 1 {name=l115 lab=vdd}
@@ -154,8 +155,18 @@ C {lab_pin.sym} 920 1140 0 1 {name=l118 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MLNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=l119 lab=o3n}
 C {lab_pin.sym} 880 1300 0 0 {name=l120 lab=o3p}
-C {lab_pin.sym} 920 1330 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 920 1330 0 1 {name=l121 lab=fln}
 C {lab_pin.sym} 920 1300 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1460 0 0 {name=MFLP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1430 0 1 {name=l123 lab=flp}
+C {lab_pin.sym} 580 1460 0 0 {name=l124 lab=en}
+C {lab_pin.sym} 620 1490 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 620 1460 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1460 0 0 {name=MFLN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1430 0 1 {name=l127 lab=fln}
+C {lab_pin.sym} 880 1460 0 0 {name=l128 lab=en}
+C {lab_pin.sym} 920 1490 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 920 1460 0 1 {name=l130 lab=vss}
 T {clk driver, 10 / 20 um
 33 ps edges at the slow corner into 8 fF of wire and the prescaler gate.
 clk is low when en is low.} 40 1380 0 0 0.25 0.25 {}

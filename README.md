@@ -15,10 +15,11 @@ reference periods and keeps the bit while 4 x count exceeds
 N - floor(N/256) - floor(N/1024). The code is retained through power-down, so
 a later wake with the same N starts in its band.
 
-The tank core (pair, tail, bank and varactor) is drawn in Magic, and every
-bench simulates its capacitance-only extraction. A real-number SystemVerilog
-model of the VCO, fitted to the extracted core at each corner, serves the
-synthesizer's chip simulations. The datasheet is `doc/datasheet.rst`.
+The tank core (pair, tail, bank and varactor), the buffer and the prescaler
+are drawn in Magic, and every bench simulates their capacitance-only
+extractions. A real-number SystemVerilog model of the VCO, fitted to the
+extracted blocks at each corner, gives the synthesizer's chip simulations the
+full-rate clock, div8 and the frequency. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -33,9 +34,9 @@ synthesizer's chip simulations. The datasheet is `doc/datasheet.rst`.
         |  tail <-- iref (100 uA)  |<-- b[4:0], en
         +-----+--------------+-----+
               |              |
-        caytune_buffer --> clk (full rate)
+        caytune_buffer --> clk (full rate)       drawn, layout/caytune_buffer.tcl
               |
-        caytune_prescaler (3 x caytune_tspc) --> div8
+        caytune_prescaler (3 x caytune_tspc) --> div8   drawn, layout/caytune_prescaler.tcl
               |
         caytune_cal (SystemVerilog) <-- ref, n[11:0], en, rst_n, recal
               |--> code[4:0] (to b[4:0] through kit buffers), hold, done
@@ -151,9 +152,11 @@ The make targets are listed below.
 | Command | What it does |
 |---|---|
 | `make typ` | Builds from source and runs the whole circuit at typical: the first decision and the full search, each printing its figures |
-| `make test` | Builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | Builds everything from source, runs the unit tests and the layout rule script on every drawn block, then `signoff run` on caytune.toml with each drawn block's configuration beside it |
 | `make corners` | Runs bands, wake, first and varactor_bias over the corner grid with the skewed process points, and the start-up mismatch run, and writes `doc/corners.rst` |
 | `make core` | Draws the core, runs the project's rule script, DRC, LVS and extraction, and prints the extracted band table and start-up |
+| `make buffer`, `make prescaler` | Draws the block, runs the project's rule script and `signoff run` of its own configuration (DRC, LVS, extraction and its row) |
+| `make rules` | Runs the project's LU.b and wide-metal script on the GDS of every drawn block |
 | `make flow` | Places and routes the logic with the kit's stock OpenROAD flow (`scripts/flow.sh`) and writes its routed SPICE netlist |
 | `make model` | Runs the model bench at every corner, keeps each corner's parameter file in `model/` and prints the table of the model against the transistors |
 | `make cal-sweep` | Runs the model bench at the sign-off corners and over the grid of `make corners`, each calibrating the model to every N from 1900 to 2100, and writes `doc/cal_sweep.rst` |
@@ -197,26 +200,43 @@ The calibration logic's ports are listed below.
 
 ## 6. Verification
 
-Two sign-off configurations are run. `signoff/caytune.toml`, of kind models,
-includes `signoff/caytune.limits.toml`, an exact copy of the locked limits,
-and lists caytune_core with its layout, so every row simulates the extracted
-core. `signoff/caytune_core.toml`, of kind analog, includes
-`signoff/caytune_core.limits.toml` and judges the core's DRC (the kit's
-KLayout deck), LVS (netgen), extraction and its own row, core_cover_high.
-`make layout` extracts the core with `signoff extract` and joins each
-device's fingers into m copies of one finger (`scripts/merge_fingers.py`),
-which keeps every parasitic capacitor and reads core_top within 0.02 % of the
-finger-by-finger extraction at about a quarter of its CPU. The project's own
-rule script, `scripts/layout_rules.py`, measures LU.b and the wide-metal
-spacing rules on the GDS.
+Four sign-off configurations are run. `signoff/caytune.toml`, of kind
+models, includes `signoff/caytune.limits.toml`, an exact copy of the locked
+limits, and lists caytune_core, caytune_buffer and caytune_prescaler with
+their layouts, so every row simulates the three extractions. Each drawn
+block also has a configuration of kind analog that judges its DRC (the kit's
+KLayout deck), LVS (netgen), extraction and one row on the block alone, as
+the table below gives. The core's includes the locked
+`signoff/caytune_core.limits.toml`. The buffer and the prescaler have no
+locked file, so their configurations hold the lock's three corners and the
+project's own limits.
+
+| Configuration | Row | Limit | Conditions |
+|---|---|---|---|
+| caytune_core.toml | core_cover_high | at least 2150 MHz | code 0 at 0.3 V with the lumped inductor and the buffer's input as fixtures |
+| caytune_buffer.toml | buffer_duty | 40 to 60% | 0.4 V peak differential sine through 300 ohm a side at 1.68 and 2.35 GHz, the prescaler's first stage as load, -40 and 85 C at every corner |
+| caytune_prescaler.toml | prescaler_fmax | at least 2600 MHz | highest clock of a fixed grid at which div8 divides by exactly 8 at every edge, full-swing clock through a kit inverter, -40 and 85 C at every corner |
+
+`make layout` draws each block with its script in `layout/` (the drawing
+procedures that they share are in `layout/draw.tcl`), extracts it with
+`signoff extract` and joins each device's fingers into m copies of one
+finger (`scripts/merge_fingers.py`), which keeps every parasitic capacitor
+and reads core_top within 0.02 % of the finger-by-finger extraction at about
+a quarter of its CPU. The project's own rule script,
+`scripts/layout_rules.py`, measures LU.b and the wide-metal spacing rules on
+the GDS of every drawn block in `make test`. The buffer's configuration
+adds rshunt = 1e12 to its simulator options, because the extraction leaves
+each rppd body as a node held by 1e15 ohm, which at ss, 1.08 V, -40 C left
+its operating point without a solution; the body's capacitance is lost in
+every extraction in the same way.
 
 The benches are plain ngspice decks, each run single-threaded with fixed seeds
 at the typical, slow and fast corners unless its row names fewer. The whole
 circuit runs with the logic co-simulated through d_cosim (Verilator), and the
 current benches hold the logic as its routed netlist from the OpenROAD flow.
 
-Four benches are commands. The model bench (`benches/model/run.py`) runs the
-extracted core at codes 0, 31 and each single bit at the five tuning levels
+Five benches are commands. The model bench (`benches/model/run.py`) runs the
+extracted core, buffer and prescaler at codes 0, 31 and each single bit at the five tuning levels
 and at the other 25 codes at 0.6 V, and codes 0 and 31 from a small kick; it
 fits the model's parameters (`benches/vcofit.py`) and judges the model,
 compiled with the logic's RTL in Verilator, against those runs. The logic
@@ -226,7 +246,10 @@ parameters, and the reset test `tests/logic/caytune_reset_test.sv` in Icarus
 on the RTL and on the standard-cell netlist. The flow bench
 (`scripts/flow_figures.py`) reads the reports of `make flow`, and
 logic_cases runs the logic's own testbench, co-simulation and synthesis
-checks (`tests/logic/run.sh`).
+checks (`tests/logic/run.sh`). The buffer_loop bench (`benches/buffer_loop.py`)
+opens the buffer's self-bias loop in a copy of the extracted buffer, by
+moving the one rppd terminal on o1p to a new node, and runs the double
+injection of `benches/buffer_loop.sp` there.
 
 The benches are listed below with their budget from the plan and the CPU time
 of each run in the CI run, with the other runs sharing the machine.
@@ -258,14 +281,10 @@ sleep, the model and the faults stay inside theirs, and the whole run takes
 
 Each bench's accuracy settings come from a recorded comparison against a
 tighter run (`doc/cpu.rst`). The decision, settling, band-table, merge, model-fit,
-flow-report and datasheet-table scripts have unit tests in `tests/` with known answers, worst-of orders and
-refused inputs, and `tests/test_buffer_loop_copy.py` compares the
-buffer_loop bench's copy of the buffer's first stage with the netlisted cell.
-The buffer's and the prescaler's own benches, `benches/buffer_edges.sp` and
-`benches/prescaler_toggle.sp`, are run by hand and are not part of the
-sign-off configuration.
+flow-report, datasheet-table and loop-opening scripts have unit tests in
+`tests/` with known answers, worst-of orders and refused inputs.
 
-Four planted faults are run by `signoff run`: the bank drivers swapped for
+Five planted faults are run by `signoff run`: the bank drivers swapped for
 inverters (`tests/faults/bank_drivers_inverting.patch`), which the supply
 bench's frequency at code 0 and 0.3 V catches; the varactor's gate resistor
 wired to the wrong gate in the layout script
@@ -273,7 +292,10 @@ wired to the wrong gate in the layout script
 3's unit capacitor typed 8.2 um for 6.2 um (`tests/faults/bank_unit_size.patch`),
 which the model bench's calibration_in_band catches; and the decision's
 sense inverted in the logic (`tests/faults/logic_decision_sense.patch`),
-which the logic bench catches.
+which the logic bench catches; and the buffer's inn-side feedback resistor
+joined to the inp side's gate in its layout script
+(`tests/faults/buffer_layout_wrong_net.patch`), which the buffer's LVS
+catches.
 
 `make corners` runs bands, wake, first and varactor_bias at typical, at the
 eight points where ss or ff meets 1.08 or 1.32 V and -40 or 85 C (wcs
