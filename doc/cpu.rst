@@ -362,6 +362,53 @@ project rows coverage_centred_low and coverage_centred_high. Since the bench rea
 low, the true cover_low lies up to 1.9 MHz above the figure and the true
 cover_high up to 3.8 MHz above it, both inside that 8 MHz.
 
+With the drawn buffer and prescaler in the chain, the prescaler's 45
+transistors, which switch at the full rate, took one bands run from 3.8 to
+6.4 s at typical, about 15 min a corner. Trapezoidal integration has no
+numerical damping, so it holds the tank's frequency at a longer step. The
+comparison was repeated on the extracted core, buffer and prescaler (scratch
+copies of the bands deck from a `signoff sim` run at typical that differ only
+in their options, codes 0, 16 and 31 at the five levels). The results are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method, reltol, largest step
+     - Frequency against the converged run
+     - Amplitude
+     - Kvco at 0.6 V
+     - CPU for 15 runs
+   * - converged
+     - gear, 1e-5, 0.5 ps
+     - reference
+     - reference
+     - reference
+     - 749 s
+   * - gear at 5 ps
+     - gear, 1e-3, 5 ps
+     - -3.8 to -1.8 MHz
+     - -0.2 to -0.1 %
+     - -0.4 to 0.0 %
+     - 98 s
+   * - trap at 8 ps
+     - trap, 1e-3, 8 ps
+     - -2.4 to -1.1 MHz
+     - -0.1 to 0.0 %
+     - -0.4 to -0.2 %
+     - 72 s
+   * - trap at 10 ps, chosen
+     - trap, 1e-3, 10 ps
+     - -3.8 to -1.8 MHz
+     - -0.2 to +0.1 %
+     - -0.6 to -0.3 %
+     - 63 s
+
+The bands bench and the model bench's table runs take trapezoidal
+integration at 10 ps, which reads the table as gear did at 5 ps, so the
+coverage rows keep the same 8 MHz allowance, at two thirds of the CPU.
+
 2.2 Wake and start-up
 ---------------------
 
@@ -445,7 +492,7 @@ and sleep 0.5 min, within their 4.5 min together.
 
 The model bench's transistor runs take their settings from the benches that
 they repeat, and no tighter run of the model bench itself was made. The
-table runs are the bands bench's own (reltol 1e-3, 5 ps step, 10 ns from the
+table runs are the bands bench's own (trapezoidal, reltol 1e-3, 10 ps step, 10 ns from the
 operating point with a 4 mA kick, section 2.1), and the start-up runs use
 the wake bench's settings (reltol 1e-3, 10 ps step, section 2.2) over 90 ns.
 The model and the logic run in Verilator in about 2 s a corner. In the CI run

@@ -11,7 +11,9 @@
 
 .control
 set num_threads=1
-option reltol=1e-3
+* Trapezoidal integration at a 10 ps step reads the band table as gear did
+* at 5 ps against a converged run, at two thirds of the CPU (doc/cpu.rst).
+option reltol=1e-3 method=trap
 let high = @vdd[dc]
 
 * Codes 0 and 31 and the single bits set the model at five levels. The
@@ -30,7 +32,7 @@ while code < 32
     let tune = levels[level]
     if fit | (level = 2)
       alter vtune dc = tune
-      tran 5p 10n 0 5p
+      tran 10p 10n 0 10p
       let vd = v(outp) - v(outn)
       meas tran tfirst when vd=0 rise=2 from=4n
       meas tran tlast when vd=0 rise=9 from=4n
