@@ -687,17 +687,61 @@ extraction with each device's fingers joined as m copies of one finger.
 
    Figure 5. Layout of caytune_core, drawn by scripts/layout_png.py from the GDS of `make layout`.
 
+The drawn blocks and their areas, from the sign-off runs of their own
+configurations, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 58
+
+   * - Block
+     - Area
+     - Layout
+   * - caytune_core
+     - 71265 um2
+     - layout/caytune_core.tcl, rows mirrored about the centre line
+   * - caytune_buffer
+     - 2016 um2
+     - layout/caytune_buffer.tcl, the inp chain drawn once and copied mirrored as the inn chain
+   * - caytune_prescaler
+     - 656 um2
+     - layout/caytune_prescaler.tcl, three identical TSPC stages stacked, each as a standard-cell column
+
+The buffer is drawn with each side's chain as one column a stage, NMOS under
+PMOS with the stage's input link and output bar between them, stage 1
+outermost and the clk driver next to the centre line, so that every chain
+node carries 4.6 to 7.7 fF of wiring. The inn side is the inp side copied
+and flipped about the centre line, so both sides load the tank alike. The
+latch between the two stage-3 outputs crosses the centre line on Metal3 at
+two heights. The prescaler's stages are stacked, each stage's q reaching the
+next stage's clk by a short Metal4 jog, with 60 fF of wiring in all. Both
+pass the kit's KLayout DRC deck, netgen LVS and the project's LU.b and
+wide-metal script in their own configurations, signoff/caytune_buffer.toml
+and signoff/caytune_prescaler.toml.
+
+.. figure:: buffer_layout.png
+
+   Figure 6. Layout of caytune_buffer (inp and inn at the top edge), drawn by scripts/layout_png.py from the GDS of `make layout`.
+
+.. figure:: prescaler_layout.png
+
+   Figure 7. Layout of caytune_prescaler (clk at the bottom, div8 at the top), drawn by scripts/layout_png.py from the GDS of `make layout`.
+
 12. Verification and CI
 =======================
 
-Two sign-off configurations are run by `signoff`, the project's sign-off
+Four sign-off configurations are run by `signoff`, the project's sign-off
 tool, which the machine provides; only its last line SIGNOFF PASS is signed
 off. signoff/caytune.toml, of kind models, judges every row above on the
-extracted core, and signoff/caytune_core.toml, of kind analog, judges the
-core's DRC, LVS, extraction and core_cover_high. Four planted faults, each a
-patch applied to a copy, must make their rows fail, and they do in the CI
-run: the bank drivers made inverting (supply's driver_cover_high), a
-varactor resistor wired to the wrong gate in the layout script (LVS), bit
+extracted core, buffer and prescaler. signoff/caytune_core.toml,
+signoff/caytune_buffer.toml and signoff/caytune_prescaler.toml, of kind
+analog, judge each drawn block's DRC, LVS, extraction and its own row
+(core_cover_high, buffer_duty at 40 to 60% and prescaler_fmax at 2600 MHz or
+more). Five planted faults, each a patch applied to a copy, must make their
+rows fail: the bank drivers made inverting (supply's driver_cover_high), a
+varactor resistor wired to the wrong gate in the core's layout script (LVS),
+the buffer's inn-side feedback resistor joined to the inp side's gate in
+its layout script (LVS), bit
 3's unit capacitor of the wrong size (the model bench's calibration_in_band,
 which reads 1.2 V, the end of the model's search range, at tt) and the decision's sense inverted in the logic (the
 logic bench's failures).

@@ -145,6 +145,21 @@ and the bank's upper bits were trimmed for even steps (`doc/failures.rst`,
 1.11, 1.14, 1.15 and 1.27). On the schematic alone Kvco at code 0 reads
 160 MHz/V, above the 150 MHz/V limit that the extracted core meets.
 
+The buffer's and the prescaler's own rows at typical are compared below,
+from `signoff sim` of buffer_top and prescaler_top at tt with `--schematic`
+and on the extraction of the committed layouts. The buffer's duty at 1.68
+and 2.35 GHz moves by under 0.2 points, because its latch sets the edges
+where the two sides cross. The prescaler's highest dividing clock falls from
+7500 to 5300 MHz on the grid of its bench, because its 60 fF of wiring loads
+the TSPC's internal nodes.
+
+| Row | Temperature | Schematic | Extracted |
+|---|---|---|---|
+| buffer_duty | -40 C | 50.10 to 50.51 % | 49.99 to 50.35 % |
+| buffer_duty | 85 C | 50.04 to 50.39 % | 49.90 to 50.19 % |
+| prescaler_fmax | -40 C | 7500 MHz | 5300 MHz |
+| prescaler_fmax | 85 C | 7500 MHz | 5300 MHz |
+
 ## 4. Use
 
 The make targets are listed below.
