@@ -576,3 +576,28 @@ buffer's configuration adds rshunt = 1e12 (1 pA/V to ground from every
 node), which moved the duty by under 0.001% where both runs converged, and
 the prescaler's bench starts each frequency step from zero (uic) and skips
 eight clock periods before it judges div8.
+
+1.34 Rule misses in the buffer's first drawing
+----------------------------------------------
+
+The kit's DRC deck found four kinds of error in the first buffer layouts,
+each mended in the script: the rppd generator's head pad (0.133 um2) under
+the Metal2 area rule M2.d, mended by larger via pads at the heads and Metal2
+links between the feedback resistor's segments; EXTBlock shapes 0.2 um
+apart at a 1.5 um segment pitch against EXTB.b's 0.31 um, mended by a 1.7 um
+pitch; Metal2 and Metal3 spacing between the gp line and the resistor foot's
+pads, mended by moving the gp line level with the NMOS gate bar; and a
+single-finger load device whose gate extension stopped short of its
+contact, mended by running the extension to the contact. The latch's gate
+pads at first missed M2.d too, and were made 0.4 um square.
+
+1.35 The model's Kvco read through rounded delays
+-------------------------------------------------
+
+The model's first clock scheduled every edge as a delay rounded to the 1 fs
+time step, a bias of about 1e-6 in frequency, which the model bench's Kvco
+(a difference over 4 mV) magnified to 0.4 to 0.9 % in either direction. The
+phase accumulator of the clock output takes each edge from the accumulated
+phase and the absolute time, so the rounding no longer builds up, and the
+model's Kvco now matches its own exact slope within 1e-5 (logic and model
+runs at tt, before and after, on the same tables).
