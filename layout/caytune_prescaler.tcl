@@ -186,16 +186,7 @@ proc stage {y0 x0 clkfoot} {
                     lappend stack($net) $sx
                 } else {
                     set yt [expr {$type eq "nmos" ? $ya : $yc}]
-                    if {$w < 1.0} {
-                        vwire metal1 $sx $sy $far 0.2
-                        via 1 $sx $far 0.26 0.3
-                        vwire metal2 $sx $far $yt 0.2
-                    } else {
-                        via 1 $sx $sy 0.2 0.3
-                        vwire metal2 $sx $sy $yt 0.2
-                    }
-                    via 2 $sx $yt 0.2 0.3
-                    rect metal3 [expr {$sx - 0.15}] [expr {$yt - 0.15}] [expr {$sx + 0.15}] [expr {$yt + 0.15}]
+                    drop3 $sx $sy $far $yt [expr {$w < 1.0}]
                     if {$type eq "nmos"} {lappend low($net) $sx} else {lappend high($net) $sx}
                 }
             }

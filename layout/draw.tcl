@@ -75,6 +75,20 @@ proc via {n x y {pw 0.3} {ph 0.3}} {
     rect $hi [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
+# a stripe at (sx, sy) down to a Metal3 pad at yb; a narrow finger (no
+# generator via, V1.c) goes by a Metal1 stub to ys and a via1 there
+proc drop3 {sx sy ys yb narrow} {
+    if {$narrow} {
+        vwire metal1 $sx $sy $ys 0.2
+        via 1 $sx $ys 0.26 0.3
+        vwire metal2 $sx $ys $yb 0.2
+    } else {
+        via 1 $sx $sy 0.2 0.3
+        vwire metal2 $sx $sy $yb 0.2
+    }
+    via 2 $sx $yb 0.2 0.3
+    rect metal3 [expr {$sx - 0.15}] [expr {$yb - 0.15}] [expr {$sx + 0.15}] [expr {$yb + 0.15}]
+}
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} {via $n $x $y 0.4 0.4}
 }
@@ -314,18 +328,7 @@ proc row {items nwell {sdorder {}} {gorder {}}} {
                 rect metal3 [expr {$sx - 0.15}] [expr {$yb - 0.15}] [expr {$sx + 0.15}] [expr {$yb + 0.15}]
                 continue
             }
-            if {$wfin < 1.0} {
-                # narrow fingers: Metal1 stub down past the device, then via1
-                set ys [expr {$ybot - 0.45}]
-                vwire metal1 $sx $sy $ys 0.2
-                via 1 $sx $ys 0.26 0.3
-                vwire metal2 $sx $ys $yb 0.2
-            } else {
-                via 1 $sx $sy 0.2 0.3
-                vwire metal2 $sx $sy $yb 0.2
-            }
-            via 2 $sx $yb 0.2 0.3
-            rect metal3 [expr {$sx - 0.15}] [expr {$yb - 0.15}] [expr {$sx + 0.15}] [expr {$yb + 0.15}]
+            drop3 $sx $sy [expr {$ybot - 0.45}] $yb [expr {$wfin < 1.0}]
         }
         set gx [dict get $d gx]; set gy [dict get $d gy]
         # a via on every finger's gate contact (the generator's is left out),
