@@ -15,7 +15,9 @@ mirror's sources, so the tank stops and both tank nodes settle at vdd through
 the inductor. The varactor's bias opens both legs of its mirror at their
 footers and its reference resistor from vdd, so the replica draws only
 leakage from vmid and holds the bias node near vmid. The buffer's first-stage footer opens and a small clamp holds the
-stage-1 output at vdd, so clk is held low. Every TSPC stage of the prescaler
+stage-1 output at vdd, so both stage-3 outputs are high and clk is held low;
+the latch between the stage-3 outputs sits on footers that open too, so it
+does not fight that state. Every TSPC stage of the prescaler
 forces its second node low and its output low, so div8 is low and the logic
 receives no clock. The bank drivers keep
 driving the retained code, so the bank needs no settling at the next wake.
