@@ -575,7 +575,15 @@ and the prescaler's TSPC stack nodes float at either clock level. The
 buffer's configuration adds rshunt = 1e12 (1 pA/V to ground from every
 node), which moved the duty by under 0.001% where both runs converged, and
 the prescaler's bench starts each frequency step from zero (uic) and skips
-eight clock periods before it judges div8.
+eight clock periods before it judges div8. With the drawn buffer and
+prescaler in every chain, the bands and model benches met the same failure
+at ss and -40 C, and one of the model bench's table runs at slow stopped on
+a time step too small in the transient that ngspice falls back on. The
+whole-circuit configuration takes rshunt = 1e13 (0.1 pA/V). 1e12 pulled the
+varactor's bias node, which leakage of a few attoamperes holds near vmid in
+power-down, to ground, so the bias settling from power-down read 0.09 mV in
+place of 4.4 mV at slow (varactor_bias), and 1e14 left the bands bench's
+operating points failing at slow.
 
 1.34 Rule misses in the buffer's first drawing
 ----------------------------------------------

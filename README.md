@@ -239,11 +239,13 @@ finger (`scripts/merge_fingers.py`), which keeps every parasitic capacitor
 and reads core_top within 0.02 % of the finger-by-finger extraction at about
 a quarter of its CPU. The project's own rule script,
 `scripts/layout_rules.py`, measures LU.b and the wide-metal spacing rules on
-the GDS of every drawn block in `make test`. The buffer's configuration
-adds rshunt = 1e12 to its simulator options, because the extraction leaves
-each rppd body as a node held by 1e15 ohm, which at ss, 1.08 V, -40 C left
-its operating point without a solution; the body's capacitance is lost in
-every extraction in the same way.
+the GDS of every drawn block in `make test`. The extraction leaves each
+rppd body as a node held by 1e15 ohm, and its capacitance is lost, in every
+block. Those nodes and the TSPC's stack nodes left the operating points at
+ss and -40 C without a solution, so the buffer's configuration adds
+rshunt = 1e12 and caytune.toml rshunt = 1e13 to the simulator options, the
+latter weak enough to leave the varactor's bias node in power-down where its
+own leakage holds it (doc/failures.rst 1.33).
 
 The benches are plain ngspice decks, each run single-threaded with fixed seeds
 at the typical, slow and fast corners unless its row names fewer. The whole
