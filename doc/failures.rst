@@ -577,13 +577,18 @@ node), which moved the duty by under 0.001% where both runs converged, and
 the prescaler's bench starts each frequency step from zero (uic) and skips
 eight clock periods before it judges div8. With the drawn buffer and
 prescaler in every chain, the bands and model benches met the same failure
-at ss and -40 C, and one of the model bench's table runs at slow stopped on
-a time step too small in the transient that ngspice falls back on. The
-whole-circuit configuration takes rshunt = 1e13 (0.1 pA/V). 1e12 pulled the
-varactor's bias node, which leakage of a few attoamperes holds near vmid in
-power-down, to ground, so the bias settling from power-down read 0.09 mV in
-place of 4.4 mV at slow (varactor_bias), and 1e14 left the bands bench's
-operating points failing at slow.
+at ss and -40 C, where the operating point is solved with en high and clk
+still and the TSPC's nodes have no defined level: one table run of the model
+bench at slow, and two runs of the bands bench at slow in a clean-clone CI
+run, stopped on a time step too small in the transient that ngspice falls
+back on. A shunt for the whole configuration was tried first. 1e12 pulled
+the varactor's bias node, which leakage of a few attoamperes holds near vmid
+in power-down, to ground, so the bias settling from power-down read 0.09 mV
+in place of 4.4 mV at slow (varactor_bias), and 1e13 still left those two
+bands runs failing. The decks whose operating point has en high (bands, the
+model's table runs, noise and buffer_loop) now carry rshunt = 1e12 of their
+own, where the bias node is driven, and the decks that start from power-down
+carry none.
 
 1.34 Rule misses in the buffer's first drawing
 ----------------------------------------------

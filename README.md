@@ -241,11 +241,13 @@ a quarter of its CPU. The project's own rule script,
 `scripts/layout_rules.py`, measures LU.b and the wide-metal spacing rules on
 the GDS of every drawn block in `make test`. The extraction leaves each
 rppd body as a node held by 1e15 ohm, and its capacitance is lost, in every
-block. Those nodes and the TSPC's stack nodes left the operating points at
-ss and -40 C without a solution, so the buffer's configuration adds
-rshunt = 1e12 and caytune.toml rshunt = 1e13 to the simulator options, the
-latter weak enough to leave the varactor's bias node in power-down where its
-own leakage holds it (doc/failures.rst 1.33).
+block. Those nodes and the TSPC's stack nodes, which have no defined level
+while clk is still, left the operating points at ss and -40 C without a
+solution, so the buffer's configuration and the decks whose operating point
+has en high (bands, the model's table runs, noise and buffer_loop) add
+rshunt = 1e12 to the simulator options. The decks that start from power-down
+carry none, because it would pull the varactor's bias node, which its own
+leakage holds there, to ground (doc/failures.rst 1.33).
 
 The benches are plain ngspice decks, each run single-threaded with fixed seeds
 at the typical, slow and fast corners unless its row names fewer. The whole
