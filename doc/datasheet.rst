@@ -747,7 +747,7 @@ which reads 1.2 V, the end of the model's search range, at tt) and the decision'
 logic bench's failures).
 
 The CPU time of each bench is listed below, from the CI run of commit
-bf67aae, against its budget for one run on one core. Each figure is the
+552d873, against its budget for one run on one core. Each figure is the
 wall time of that run's folder while the other runs shared the eight cores.
 
 .. list-table::
@@ -761,51 +761,59 @@ wall time of that run's folder while the other runs shared the eight cores.
    * - bands
      - 32 codes at five tuning levels, 10 ns each
      - 10 min a corner
-     - 9.6 to 9.7 min
+     - 8.3 to 9.5 min
    * - first
      - Whole circuit, 10 MHz reference, N = 185, 0.37 us
      - 2.5 min a corner
-     - 2.0 to 2.7 min
+     - 2.1 to 2.4 min
    * - search
      - Whole circuit, 20 MHz reference, N = 94, typical only
      - 5 min
-     - 5.2 min
+     - 4.9 min
    * - wake
-     - Eight codes, 110 ns each, at -40 and 85 C
+     - Eight codes, 115 ns each, at -40 and 85 C
      - 4.5 min a run
-     - 3.8 to 4.7 min
+     - 4.5 to 5.5 min
    * - startup
      - Code 31, one mismatch sample
      - 0.5 min a sample
-     - 0.43 to 0.52 min
+     - 0.58 to 0.60 min
    * - supply and sleep
      - Active at typical, power-down at fast
      - 4.5 min together
-     - 2.7 and 0.5 min
+     - 2.8 and 0.6 min
    * - model
      - 62 transistor runs and the model with the logic
      - 5 min a corner
-     - 4.4 to 4.6 min
+     - 3.9 to 4.6 min
    * - buffer_loop, noise and varactor_bias
      - .ac loop gain, .noise with every term, the varactor bias
      - 1 min in all
-     - 0.7 min in all
+     - 0.27 to 0.37 min a corner
    * - drawn core
      - DRC, LVS, extraction and core_top
      - 1 min
-     - 0.3 min
+     - 0.8 min
+   * - drawn buffer
+     - DRC, LVS, extraction and buffer_top
+     - 3 min
+     - 1.5 min
+   * - drawn prescaler
+     - DRC, LVS, extraction and prescaler_top
+     - 3 min
+     - 3.0 min
    * - logic bench and flow
      - Flow (in the build, two threads), logic bench, logic_cases
      - 6 min in all
-     - 1.8, 1.2 and 1.4 min
+     - 1.6, 1.3 and 1.1 min
    * - planted faults
-     - supply at tt, LVS, model at three corners, logic bench
+     - supply at tt, two LVS, model at three corners, logic bench
      - 20 min in all
-     - 3.2, under 0.1, 14.8 and 1.4 min
+     - 2.9, under 0.2, 12.6 and 1.2 min
 
-The whole CI run (`time .ci/run` on a clean clone of commit bf67aae, 8
-cores) took 26 min 41 s of wall time and 115.9 core-minutes of CPU (114.2
-user, 1.6 system), against 30 minutes and 150 core-minutes. first at fast,
-search, wake at fast and -40 C and one start-up sample are over their own
-budgets by 0.02 to 0.2 min in this run, which stands in signoff/pending, and
-one run's CPU figures vary by about a quarter on this machine.
+The whole CI run (`time .ci/run` on a clean clone of commit 552d873, 8
+cores) took 25 min 5 s of wall time and 116.6 core-minutes of CPU (115.1
+user, 1.5 system), against 30 minutes and 150 core-minutes. wake and the
+start-up samples are over their own budgets by up to 1.0 and 0.1 min in this
+run, which stands in signoff/pending, and one run's CPU figures vary by about
+a quarter on this machine.

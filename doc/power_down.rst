@@ -61,8 +61,9 @@ The supply current in power-down is measured at the fast corner (ff, 1.32 V,
 its own sense source in the sleep bench, and the figures are averages over
 30 to 40 ns of a transient that starts with the logic reset and en low. The
 table below gives the sleep bench at the fast corner in the CI run of commit
-bf67aae, with vmid held at 0.6 V through 100 ohm and sensed, and with the core as its extraction, the logic as its routed netlist
-from the OpenROAD flow and the other blocks as schematics.
+552d873, with vmid held at 0.6 V through 100 ohm and sensed, with the core,
+buffer and prescaler as their extractions, the logic as its routed netlist
+from the OpenROAD flow and the bank drivers as kit schematics.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +79,11 @@ from the OpenROAD flow and the other blocks as schematics.
      - 0.136
      - Mirror output devices through the opened foot switches, fed from the tank through the pair, and the opened iref switch
    * - Bank switch bias, varactor bias reference and tail enable
-     - 0.254
-     - Core vdd pin, less the varactor wells
+     - 0.365
+     - Core vdd pin, less the varactor wells; the bank's 0.5 um bias NMOS leak more than the 3 um ones before them
    * - Buffer
-     - 0.322
-     - Output inverters (0.15), stage-1 footers (0.07), stage-2 PMOS (0.06)
+     - 0.334
+     - Output inverters, stage-1 and latch footers, stage-2 PMOS
    * - Prescaler
      - 0.061
      - Three static TSPC stages
@@ -99,7 +100,7 @@ from the OpenROAD flow and the other blocks as schematics.
      - 0.048
      - Enable buffer and the load inverters on div8 and the logic outputs
    * - Total
-     - 3.529
+     - 3.651
      -
 
 Note that the current that leaks into the iref pin is counted with the tail,

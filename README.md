@@ -53,9 +53,10 @@ with its parameter files in `model/`, the logic's OpenROAD set-up is in
 ## 2. Results
 
 Every figure below comes from the CI run of `make test` on a clean clone
-(`signoff run` of both configurations in the `.ci/run` of commit bf67aae), on
-the extracted core with the buffer, prescaler and bank drivers as schematics
-and the logic co-simulated or as its routed standard-cell netlist.
+(`signoff run` of the four configurations in the `.ci/run` of commit
+552d873), on the extracted core, buffer and prescaler with the bank drivers
+as kit schematics and the logic co-simulated or as its routed standard-cell
+netlist.
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast
 is ff, 1.32 V, 85 C with bcs passives. The wake rows run every corner at -40
 and 85 C in place of its own temperature.
@@ -64,52 +65,52 @@ The results are listed below, each row's figure over its runs at each corner.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 1850 | MHz | 1752 | 1678 | 1834 | met |
-| coverage_high | at least 2150 | MHz | 2242 | 2168 | 2324 | met |
-| band_span | at least 2 | steps | 2.337 | 2.293 | 2.394 | met |
-| kvco_low | at least 30 | MHz/V | 74.3 | 86.8 | 69.9 | met |
-| kvco_high | at most 150 | MHz/V | 124.8 | 139.2 | 122.6 | met |
-| first_decision_time | at most 0.45 | us | 0.3301 | 0.3323 | 0.3291 | met |
+| coverage_low | at most 1850 | MHz | 1751 | 1678 | 1834 | met |
+| coverage_high | at least 2150 | MHz | 2242 | 2167 | 2324 | met |
+| band_span | at least 2 | steps | 2.329 | 2.295 | 2.386 | met |
+| kvco_low | at least 30 | MHz/V | 74.2 | 86.6 | 69.9 | met |
+| kvco_high | at most 150 | MHz/V | 124.5 | 138.7 | 122.1 | met |
+| first_decision_time | at most 0.45 | us | 0.3304 | 0.3291 | 0.3277 | met |
 | first_decision_right | at least 1 |  | 1 | 1 | 1 | met |
 | search_typical | at least 5 |  | 5 |  |  | met |
-| wake_amplitude | at least 0.4, at most 1.1 | V | 0.7393 to 0.8117 | 0.5206 to 0.6889 | 0.8612 to 0.9696 | met |
-| wake_amplitude_settle | at most 100 | ns | 15.2 to 30.02 | 17.88 to 50.47 | 13.04 to 21.44 | met |
-| wake_frequency_settle | at most 100 | ns | 6.643 to 26.6 | 10.9 to 30.92 | 5.474 to 19.32 | met |
-| startup_mismatch_amplitude | at least 0.4, at most 1.1 | V | 0.7406 to 0.7761 |  |  | met |
-| startup_mismatch_settle | at most 100 | ns | 21.87 to 23.32 |  |  | met |
-| current_active | at most 10 | mA | 4.071 |  |  | met |
-| current_sleep | at most 5 | uA |  |  | 3.529 | met |
-| buffer_stability | at least 60 | deg | 76.5 | 75.46 | 83.32 | met |
-| model_agreement | at most 0.25 | % | 0.0855 | 0.069 | 0.0673 | met |
-| calibration_time | at most 20 | us | 14.89 | 14.89 | 14.89 | met |
-| calibration_in_band | at least 0.3, at most 0.9 | V | 0.6165 | 0.6642 | 0.5963 | met |
+| wake_amplitude | at least 0.4, at most 1.1 | V | 0.7384 to 0.815 | 0.5212 to 0.6924 | 0.8649 to 0.968 | met |
+| wake_amplitude_settle | at most 100 | ns | 15.65 to 29.41 | 18.37 to 47.53 | 13.04 to 22.01 | met |
+| wake_frequency_settle | at most 100 | ns | 7.489 to 25.99 | 9.954 to 30.96 | 5.956 to 19.35 | met |
+| startup_mismatch_amplitude | at least 0.4, at most 1.1 | V | 0.7355 to 0.776 |  |  | met |
+| startup_mismatch_settle | at most 100 | ns | 21.94 to 27.3 |  |  | met |
+| current_active | at most 10 | mA | 4.224 |  |  | met |
+| current_sleep | at most 5 | uA |  |  | 3.651 | met |
+| buffer_stability | at least 60 | deg | 69.86 | 73.92 | 74.44 | met |
+| model_agreement | at most 0.25 | % | 0.0849 | 0.0685 | 0.0695 | met |
+| calibration_time | at most 20 | us | 14.89 | 14.88 | 14.89 | met |
+| calibration_in_band | at least 0.3, at most 0.9 | V | 0.6129 | 0.6559 | 0.5889 | met |
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  | 0 |  |  | met |
 | flow_setup | at least 0 | ns | 0.158 |  |  | met |
 | flow_hold | at least 0 | ns | 0.132 |  |  | met |
-| phase_noise | at most -110 | dBc/Hz | -120.9 | -120.6 | -120.7 | stretch row, met |
+| phase_noise | at most -110 | dBc/Hz | -120.9 | -120.6 | -120.8 | stretch row, met |
 | calibration_sweep | at most 0 |  | 0 | 0 | 0 | stretch row, met |
 | search_rule_misses | at most 0 |  | 0 | 0 | 0 | met |
-| search_rule_margin | at least 5 | MHz | 6.64 | 6.9 | 6.63 | met |
-| coverage_centred_low | at most 1842 | MHz | 1752 | 1678 | 1834 | met |
-| coverage_centred_high | at least 2158 | MHz | 2242 | 2168 | 2324 | met |
-| split_low | at least 0.48 |  | 0.5298 | 0.5059 | 0.5598 | met |
-| split_high | at most 0.6 |  | 0.5522 | 0.5243 | 0.5761 | met |
+| search_rule_margin | at least 5 | MHz | 6.84 | 6.92 | 5.44 | met |
+| coverage_centred_low | at most 1842 | MHz | 1751 | 1678 | 1834 | met |
+| coverage_centred_high | at least 2158 | MHz | 2242 | 2167 | 2324 | met |
+| split_low | at least 0.48 |  | 0.5297 | 0.5055 | 0.5596 | met |
+| split_high | at most 0.6 |  | 0.5517 | 0.524 | 0.5756 | met |
 | first_div8_clean | at most 0 |  | 0 | 0 | 0 | met |
 | search_div8_clean | at most 0 |  | 0 |  |  | met |
-| band_amplitude_low | at least 0.4 | V | 0.7576 | 0.5716 | 0.9062 | met |
-| band_amplitude_high | at most 1.1 | V | 0.8813 | 0.7371 | 0.9746 | met |
+| band_amplitude_low | at least 0.4 | V | 0.7564 | 0.5728 | 0.905 | met |
+| band_amplitude_high | at most 1.1 | V | 0.8833 | 0.7399 | 0.9763 | met |
 | logic_cases | at most 0 |  | 0 |  |  | met |
-| driver_cover_high | at least 2150 | MHz | 2240 |  |  | met |
-| model_kvco | at most 10 | % | 0.495 | 1.149 | 0.913 | met |
-| model_settling | at most 20 | % | 3.696 | 5.681 | 4.165 | met |
+| driver_cover_high | at least 2150 | MHz | 2239 |  |  | met |
+| model_kvco | at most 10 | % | 1.038 | 1.759 | 0.666 | met |
+| model_settling | at most 20 | % | 5.335 | 3.247 | 3.441 | met |
 | flow_decap | at most 0 |  | 0 |  |  | met |
-| bias_settling | at most 20 | mV | 0.00457 | 4.437 | 0.0003 | met |
+| bias_settling | at most 20 | mV | 0.00457 | 4.498 | 0.0003 | met |
 | bias_generator_noise | at most 5 | nV/rtHz | 7.828 | 6.82 | 8.33 | unmet, pending |
-| bias_generator_current | at most 120 | uA | 78.01 | 53.33 | 107.7 | met |
+| bias_generator_current | at most 120 | uA | 78.01 | 53.33 | 107.8 | met |
 | bias_vmid_active | at most 120 | uA | 35.92 | 22.79 | 51.98 | met |
-| bias_vmid_sleep | at most 10 | nA | 0.01711 | 0.001409 | 0.6767 | met |
+| bias_vmid_sleep | at most 10 | nA | 0.01712 | 0.001419 | 0.6767 | met |
 
 The model rows come from the real-number model with each corner's own
 parameters, the logic rows from the RTL around the model (logic_bench,
@@ -117,6 +118,15 @@ logic_reset) and from the RTL and gate-level netlist (logic_cases), and the
 flow rows from the routed logic. The bias generator's noise is the one row
 not met, and stands in `signoff/pending` with three recorded attempts. The datasheet,
 `doc/datasheet.rst`, gives each row's worst corner and margin.
+
+Each drawn block's own row, from its configuration of kind analog in the same
+CI run, is listed below.
+
+| Configuration | Row | Limit | Least | Greatest | Status |
+|---|---|---|---|---|---|
+| caytune_core.toml | core_cover_high | at least 2150 MHz | 2161.5 MHz (slow) | 2320.1 MHz (fast) | met, SIGNOFF PASS |
+| caytune_buffer.toml | buffer_duty | 40 to 60 % | 48.61 % (slow, -40 C) | 50.71 % | met, SIGNOFF PASS |
+| caytune_prescaler.toml | prescaler_fmax | at least 2600 MHz | 3100 MHz (slow) | 9000 MHz (fast, -40 C) | met, SIGNOFF PASS |
 
 ## 3. Extracted against schematic
 
@@ -275,28 +285,33 @@ of each run in the CI run, with the other runs sharing the machine.
 
 | Bench | Runs | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick | 10 min a corner | 9.6 min | 9.7 min | 9.7 min |
-| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 2.5 min a corner | 2.3 min | 2.0 min | 2.7 min |
-| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 5 min | 5.2 min | | |
-| wake | Core, inductor and buffer with the prescaler's clock load, 8 codes, 110 ns from enable, at -40 and 85 C | 4.5 min a run | 4.0 and 3.8 min | 3.9 and 3.9 min | 4.7 and 3.9 min |
-| startup | Same chain at code 31, 10 mismatch samples | 0.5 min a sample | 0.43 to 0.52 min a sample | | |
-| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4.5 min together | 2.7 min | | 0.5 min |
-| model | 62 runs of the core with its buffer, the fit, and the model with the logic's RTL | 5 min a corner | 4.5 min | 4.4 min | 4.6 min |
-| buffer_loop, noise, varactor_bias | .ac loop gain; .noise with every phase-noise term; the varactor bias from power-down, .op and .noise | 1 min in all | 0.23 min | 0.22 min | 0.24 min |
-| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 6 min with the flow and logic bench | 1.4 min | | |
-| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.2 min | | |
-| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.8 min | | |
-| caytune_core | DRC, LVS, extraction and core_top | 1 min | 0.3 min in all | | |
-| faults | Supply with inverting drivers; LVS of the faulty layout; model with a wrong bank unit; logic bench with the decision inverted | 20 min in all | 3.2, under 0.1, 4.8 and 1.4 min | 4.9 min (model) | 5.1 min (model) |
+| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick, core, buffer and prescaler | 10 min a corner | 9.3 min | 8.3 min | 9.5 min |
+| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 2.5 min a corner | 2.4 min | 2.1 min | 2.4 min |
+| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 5 min | 4.9 min | | |
+| wake | Core, inductor, buffer and prescaler, 8 codes, 115 ns from enable, at -40 and 85 C | 4.5 min a run | 5.5 and 4.8 min | 4.6 and 4.5 min | 5.5 and 5.2 min |
+| startup | Same chain at code 31, 10 mismatch samples | 0.5 min a sample | 0.58 to 0.60 min a sample | | |
+| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4.5 min together | 2.8 min | | 0.6 min |
+| model | 62 runs of the core, buffer and prescaler, the fit, and the model with the logic's RTL | 5 min a corner | 4.5 min | 3.9 min | 4.6 min |
+| buffer_loop, noise, varactor_bias | .ac loop gain in the extracted buffer; .noise with every phase-noise term; the varactor bias from power-down, .op and .noise | 1 min in all | 0.36 min | 0.27 min | 0.37 min |
+| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 6 min with the flow and logic bench | 1.1 min | | |
+| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.3 min | | |
+| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.6 min | | |
+| caytune_core | DRC, LVS, extraction and core_top, beside caytune.toml on one core | 1 min | 0.8 min in all | | |
+| caytune_buffer | DRC, LVS, extraction and buffer_top at -40 and 85 C, beside caytune.toml on one core | 3 min | 1.5 min in all | | |
+| caytune_prescaler | DRC, LVS, extraction and prescaler_top at -40 and 85 C, beside caytune.toml on one core | 3 min | 3.0 min in all | | |
+| faults | Supply with inverting drivers; LVS of the two faulty layouts; model with a wrong bank unit; logic bench with the decision inverted | 20 min in all | 2.9, under 0.1, under 0.1, 4.4 and 1.2 min | 3.9 min (model) | 4.3 min (model) |
 
 The times are the wall time of each run folder of that CI run, from its deck to
 its last log, while the other runs shared the 8 cores (the flow's from its
-first to its last file in `build/flow`); signoff reports no CPU time for each
-run. The budgets are those of the plan, rebased on the drawn core. first at
-fast is over its own budget by 0.2 min, search by 0.2 min, wake by up to
-0.2 min a run and one start-up sample by 0.02 min, while bands, supply with
-sleep, the model and the faults stay inside theirs, and the whole run takes
-115.9 of the 150 core-minutes (signoff/pending).
+first to its last file in `build/flow`, and each block configuration's from
+its first to its last file); signoff reports no CPU time for each run. The
+budgets are those of the plan, rebased on the drawn core. The drawn buffer
+and prescaler in every chain cost about two thirds more a run of the bands
+and model benches, which the move to trapezoidal integration at 10 ps paid
+for (doc/cpu.rst). wake is over its own budget by up to 1.0 min a run and a
+start-up sample by 0.1 min, while every other bench and the faults stay
+inside theirs, and the whole run takes 116.6 of the 150 core-minutes
+(signoff/pending).
 
 Each bench's accuracy settings come from a recorded comparison against a
 tighter run (`doc/cpu.rst`). The decision, settling, band-table, merge, model-fit,
@@ -337,25 +352,21 @@ CORNER_JOBS=4`, on the extraction of the replica-biased core, 21 min 27 s
 and 79.4 core-minutes while the corner grid shared the machine) landed every
 N in band at all 15 points.
 
-The whole CI run (`.ci/run`, with the build and the flow, the unit tests and
-both `signoff run`s) took 26 min 41 s of wall time and 115.9 core-minutes
-(114.2 user and 1.6 system, `time .ci/run` with an empty HOME) on a clean
-clone of commit bf67aae with 8 cores. Both verdicts were as expected:
-SIGNOFF OPEN for caytune, with only the bias generator's noise failing and
-pending, and SIGNOFF PASS for caytune_core. The clean-clone run of the
-commit before it, 9275bdb, took 24 min 14 s and 108.0 core-minutes and failed
-two checks that the next commit mends (doc/failures.rst 1.28): four path
-checks of the logic bench and the header of the layout fault's patch. The
-clean-clone run of commit 18a4a66, which changed only the records, gave an
-identical values.csv and the same verdicts in 27 min 21 s and 124.5
-core-minutes (122.8 user, 1.7 system); its run folders took longer than
-those above (bands 10.9 to 11.2 min a corner, first 2.3 to 3.2 min, search
-6.0 min, wake 3.7 to 4.9 min a run, start-up 0.44 to 0.64 min a sample,
-supply 3.3 and sleep 0.7 min, the model 4.3 to 4.8 min), so one run's CPU
-figures vary by about a quarter on this machine. The clean-clone run of commit 4d6d69e,
-which changed only the records and signoff/pending, was also green with the
-same verdicts, in 26 min 7 s and 123.0 core-minutes (121.4 user, 1.6
-system).
+The whole CI run (`.ci/run`, with the build and the flow, the unit tests,
+the layout rule script and the four `signoff run`s) took 25 min 5 s of wall
+time and 116.6 core-minutes (115.1 user and 1.5 system, `time .ci/run` with
+an empty HOME) on a clean clone of commit 552d873 with 8 cores. The verdicts
+were as expected: SIGNOFF OPEN for caytune, with only the bias generator's
+noise failing and pending, and SIGNOFF PASS for caytune_core, caytune_buffer
+and caytune_prescaler, with all five planted faults caught. The
+configurations of the drawn blocks ran beside caytune.toml, one core each,
+for 0.8 to 3.0 minutes. The clean-clone run of commit
+f9f2bef before it failed: with a shunt of 0.1 pA/V for the whole
+configuration, two bands runs and one of the model's table runs at slow
+stopped on their operating points (doc/failures.rst 1.33), which 552d873
+mends. The run of the last commit with the core alone drawn, 4d6d69e, took
+26 min 7 s and 123.0 core-minutes, and one run's CPU figures vary by about a
+quarter on this machine.
 
 Where the specification and the design review are satisfied, and what is not
 met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
