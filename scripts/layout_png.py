@@ -1,9 +1,9 @@
-"""Picture of the drawn core: doc/layout.png from the GDS that Magic writes.
+"""Picture of a drawn block from its GDS, such as doc/layout.png of the core.
 
     python layout_png.py build/layout/caytune_core.gds doc/layout.png [WIDTH] [x1 y1 x2 y2]
 
 Renders with KLayout's layout view (Python module), the kit's layer colours
-left out: a fixed palette for the layers that matter to the core.
+left out: a fixed palette for the layers that matter to the blocks.
 """
 import sys
 
