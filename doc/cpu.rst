@@ -442,11 +442,14 @@ as listed below.
 
 A 20 ps step reads the amplitude 4.6 % low, because the peak falls between
 time points. The chosen run is within 1.3 % in amplitude and 0.7 ns in
-settling. The prescaler is replaced by the clock load of its first stage
-(10 fF with 2 fF of wire), and the start-up bench uses the same chain. In the
-CI run of commit bf67aae wake took 3.8 to 4.7 min a run of eight codes on
-the extracted core, against its rebased budget of 4.5 min (signoff/pending),
-and each start-up sample 0.43 to 0.52 min against 0.5 min.
+settling. The prescaler was then replaced by the clock load of its first
+stage (10 fF with 2 fF of wire), and the start-up bench uses the same chain.
+In the CI run of commit bf67aae wake took 3.8 to 4.7 min a run of eight
+codes on the extracted core, against its rebased budget of 4.5 min, and each
+start-up sample 0.43 to 0.52 min against 0.5 min. With the drawn prescaler's
+extraction in the chain in place of that load, the CI run of commit 552d873
+took 4.5 to 5.5 min a wake run and 0.58 to 0.60 min a start-up sample
+(signoff/pending).
 
 3. Current benches
 ==================

@@ -194,10 +194,10 @@ corners sf (1.08 V, 85 C, wcs) and fs (1.32 V, -40 C, bcs).
 The rows of the specification and the project's own rows are listed below.
 Each gives its worst figure over the typical, slow and fast corners (and,
 for the wake rows, -40 and 85 C at each), where it occurred, its margin to
-the nearer limit, and the view that it comes from. Extracted core means the
-drawn core's capacitance-only extraction, with the buffer, prescaler and
-bank drivers as schematics. The figures come from the CI run of commit
-bf67aae (`.ci/run` on a clean clone), and the table is written by
+the nearer limit, and the view that it comes from. Extracted means the
+drawn blocks' capacitance-only extractions (core, buffer and prescaler),
+with the bank drivers as kit schematics. The figures come from the CI run of
+commit 552d873 (`.ci/run` on a clean clone), and the table is written by
 scripts/datasheet_table.py from that run's values.csv.
 
 .. include:: datasheet_table.rst
