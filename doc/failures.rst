@@ -552,7 +552,10 @@ it, and it sets the edges where the two sides cross, which puts the duty at
 caytune_buffer.toml, extracted). 1 / 0.5 um gave 63.5% and 4 / 2 um 35.0% at
 the worst point. In power-down both stage-3 outputs are high, and the
 latch's NMOS then drew 975 uA at fast (sleep bench), so each half has a
-3 um footer on en.
+3 um footer on en. With both mends the corner grid on the extracted core,
+buffer and prescaler (make corners on commit 552d873) counts no div8 glitch
+at any point, and first at ss, 1.08 V, 85 C reads half-periods of 3.80 to
+4.13 tank cycles in a scratch run of the deck there.
 
 1.32 Buffer and prescaler too slow in their first drawing
 ---------------------------------------------------------

@@ -337,20 +337,22 @@ passives with ss, bcs with ff), at ss against bcs passives and ff against wcs
 passives, and at the skewed points sf, 1.08 V, 85 C (wcs) and fs, 1.32 V,
 -40 C (bcs), plus the ten-sample start-up run. It writes every figure,
 failures too, to `doc/corners.rst`. The last grid run (`make corners
-CORNER_JOBS=7`, 41 min 53 s and 251.3 core-minutes) met every row at every point except two, which
-stand in `signoff/pending`: the bias generator's noise (4.47 to 9.88
-nV/sqrt(Hz) against 5) and one div8 half-period off by more than half a
-cycle during start-up at ss, 1.08 V, 85 C with either passive corner. Over
-the grid the split is 0.493 to 0.596 (0.530 to 0.552 at typical), the search
-margin 5.25 to 7.96 MHz with no N missed, cover_low at most 1838 MHz and
-cover_high at least 2160 MHz.
+CORNER_JOBS=7` on commit 552d873, with the core, buffer and prescaler
+extracted, 35 min 4 s and 212.7 core-minutes) met every row at every point
+except the bias generator's noise (4.47 to 9.88 nV/sqrt(Hz) against 5, met
+at two points), which stands in `signoff/pending`. div8 had no glitch at
+any point, ss, 1.08 V, 85 C included. Over the grid the split is 0.493 to
+0.595 (0.530 to 0.552 at typical), the search margin 5.44 to 7.75 MHz with
+no N missed, cover_low at most 1838 MHz and cover_high at least 2159 MHz.
 
 `make cal-sweep` runs the model bench at the three sign-off corners and the
 twelve grid points, each calibrating the model to every N from 1900 to 2100, and
 writes `doc/cal_sweep.rst`. The last sweep (`make cal-sweep
 CORNER_JOBS=4`, on the extraction of the replica-biased core, 21 min 27 s
 and 79.4 core-minutes while the corner grid shared the machine) landed every
-N in band at all 15 points.
+N in band at all 15 points. It was not run again with the drawn buffer and
+prescaler; the model bench's calibration_sweep row, which CI runs at the
+three sign-off corners, landed every N in band there.
 
 The whole CI run (`.ci/run`, with the build and the flow, the unit tests,
 the layout rule script and the four `signoff run`s) took 25 min 5 s of wall
