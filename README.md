@@ -157,7 +157,7 @@ and the bank's upper bits were trimmed for even steps (`doc/failures.rst`,
 
 The buffer's and the prescaler's own rows at typical are compared below,
 from `signoff sim` of buffer_top and prescaler_top at tt with `--schematic`
-and on the extraction of the committed layouts. The buffer's duty at 1.68
+and on the extraction of the layouts of commit 552d873. The buffer's duty at 1.68
 and 2.35 GHz moves by under 0.2 points, because its latch sets the edges
 where the two sides cross. The prescaler's highest dividing clock falls from
 7500 to 5300 MHz on the grid of its bench, because its 60 fF of wiring loads
@@ -366,7 +366,11 @@ for 0.8 to 3.0 minutes. The clean-clone run of commit
 f9f2bef before it failed: with a shunt of 0.1 pA/V for the whole
 configuration, two bands runs and one of the model's table runs at slow
 stopped on their operating points (doc/failures.rst 1.33), which 552d873
-mends. The run of the last commit with the core alone drawn, 4d6d69e, took
+mends. The clean-clone run of commit 7b771f2, which after 552d873 changed
+only records, pending, the datasheet table's labels and the grid record's
+heading, gave an identical values.csv and the same verdicts in 24 min 37 s
+and 116.0 core-minutes (114.5 user, 1.4 system). The run of the last commit
+with the core alone drawn, 4d6d69e, took
 26 min 7 s and 123.0 core-minutes, and one run's CPU figures vary by about a
 quarter on this machine.
 
