@@ -32,14 +32,7 @@ xind    outp outn vdd                                                  caytune_i
 xbuf    outp outn en clk vdd 0                                         caytune_buffer
 .include $ROOT/benches/lib/prescaler_load.spice
 
-* The operating point is solved with en high and clk still, where the
-* prescaler's TSPC nodes have no defined level and the rppd bodies of the
-* extraction hang on 1e15 ohm; at ss and -40 C gmin and source stepping
-* failed and ngspice's transient fallback stopped on a time step too small.
-* A shunt of 1 pA/V on every node gives them a level. Decks that start from
-* power-down carry none, because it would pull the varactor's bias node,
-* which leakage of attoamperes holds there, to ground.
-.option rshunt=1e12
+.include $ROOT/benches/lib/en_high_shunt.spice
 
 * test current into the tank, and the rppd noise check
 itank   outp    outn    dc 0 ac 1
