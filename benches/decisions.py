@@ -12,7 +12,9 @@ bit changes no code, so the fall of hold marks the last decision. It is right
 when the rule applied to the bench's own div8 count gives the same bit, that
 count agrees within one with the tank frequency, the window lasts two
 reference periods within one div8 cycle, and the next trial moves the
-frequency the right way.
+frequency the right way. The MSB must also be kept exactly when the tank
+runs above N x fref in its window, whatever the count. The later trials lie
+within a count of N x fref by design, where the rule's offset decides.
 
 div8 is judged from its first full edge once the tank runs to the end of the
 trace, which must reach two div8 cycles past every code change. A runt is a
@@ -238,6 +240,7 @@ def judge(trace, n, vdd, settle=20e-9, span=60e-9):
         expected = freq * (end - start) / 8
         keep = 4 * count > threshold
         kept = bool(after >> trial & 1)
+        agrees = bit > 0 or kept == (freq > n / period)
         if bit < 4:
             ahead = min(when + settle + span, trace["time"][-1])
             next_freq = tank_frequency(tank_edges, when + settle, ahead)
@@ -248,10 +251,11 @@ def judge(trace, n, vdd, settle=20e-9, span=60e-9):
         length_ok = window_start is not None and abs(window_start - start) < div8_period
         decisions.append({
             "time": when, "bit": trial, "count": count, "expected": expected,
-            "freq": freq, "next_freq": next_freq, "kept": kept, "rule": keep,
+            "freq": freq, "target": n / period, "next_freq": next_freq, "kept": kept,
+            "rule": keep,
             "window": end - start, "window_start": window_start, "start": start,
-            "right": (keep == kept and abs(count - expected) <= 1 and moved and length_ok
-                      and abs((end - start) - 2 * period) < div8_period),
+            "right": (keep == kept and agrees and abs(count - expected) <= 1 and moved
+                      and length_ok and abs((end - start) - 2 * period) < div8_period),
         })
     return decisions
 
@@ -261,6 +265,7 @@ def report(decisions, enable_time, wanted):
         next_text = "-" if record["next_freq"] is None else f"{record['next_freq'] / 1e6:.1f}"
         print(f"decision: bit {record['bit']} at {record['time'] * 1e9:.1f} ns count {record['count']}"
               f" tank {record['expected']:.2f} f {record['freq'] / 1e6:.1f} MHz next {next_text} MHz"
+              f" target {record['target'] / 1e6:.1f} MHz"
               f" kept {int(record['kept'])} rule {int(record['rule'])} window"
               f" {record['window'] * 1e9:.1f} ns right {int(record['right'])}")
     if len(decisions) < wanted:

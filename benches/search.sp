@@ -7,7 +7,7 @@
 .include $ROOT/benches/lib/reference.spice
 .include $ROOT/benches/lib/bankdrive.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param ref_period=50n n_value=94
+.param ref_period=50n n_value=94 ref_delay=0
 .include $ROOT/benches/lib/whole_circuit.spice
 .model cal d_cosim simulation="$ROOT/build/cosim/caytune_cal_cosim.so" delay=250p
 

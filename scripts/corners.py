@@ -22,6 +22,9 @@ OUTPUT = "doc/corners.rst"
 
 BENCHES = ("bands", "wake", "first", "varactor_bias")
 
+# the reference's first edge stepped over one div8 period
+PHASES = ("0", "1n", "2n", "3n", "4n")
+
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.eE+-]+?)(?:\.\.(-?[0-9.eE+-]+))?"
                     r"(?:\(sigma [0-9.eE+-]+\))?$")
 
@@ -118,6 +121,8 @@ def run(bench, point, temperature, reuse=False):
     command = ["signoff", "sim", CONFIG, bench, "--corner", point, "-j", "1", "--out", out]
     if bench == "wake":
         command += ["--at", f"temp={temperature}"]
+    if bench == "first":
+        command += ["--at", "ref_delay=" + ",".join(PHASES)]
     if bench == "startup":
         command += ["--samples", "10"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -173,8 +178,9 @@ def write(rows, path):
         "at typical. Each run is `signoff sim` of that bench at that point, with the",
         "core, buffer and prescaler as their extractions and the bank drivers as",
         "kit schematics, and a figure given as a range is the least and greatest",
-        "over the codes or samples of the run. The status names every figure",
-        "outside its sign-off limit.",
+        "over the codes, samples or phases of the run. The first bench runs with",
+        "the reference's first edge at 0, 1, 2, 3 and 4 ns after its own time",
+        "(ref_delay). The status names every figure outside its sign-off limit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

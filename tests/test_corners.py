@@ -42,6 +42,15 @@ def test_summary_two_lines_widen():
     assert corners.parse_summary(text, "wake", "tt")["amp_v"] == (0.5, 0.9)
 
 
+def test_summary_of_phases_takes_the_worst():
+    text = ("first ss_1v08_m40 ref_delay=0.0: div8_glitches=0, decision_right=0\n"
+            "first ss_1v08_m40 ref_delay=1n: div8_glitches=0, decision_right=1\n")
+    figures = corners.parse_summary(text, "first", "ss_1v08_m40")
+    assert figures["decision_right"] == (0, 1)
+    assert corners.misses("first", figures, {"first.decision_right": (1, None)}) == [
+        "decision_right 0 below 1"]
+
+
 def test_summary_of_another_point_is_not_read():
     with pytest.raises(corners.RunError):
         corners.parse_summary(WAKE, "wake", "ss_1v08_m40")

@@ -97,11 +97,11 @@ def test_threshold_at_large_n(tmp_path, capsys):
     assert figures(capsys)["decision_right"] == 0
 
 
-# 2.56 GHz counts 64, and 256 > N - N/256 - N/1024 holds for N = 256
+# 2.565 GHz counts 64, and 256 > N - N/256 - N/1024 holds for N = 256
 # (threshold 255) but not for N = 257 (threshold 256); N - N/128 - N/512
 # would keep it at 257
 
-FAST_KEPT = [(0, 16, 2.56e9), (415e-9, 24, 2.50e9)]
+FAST_KEPT = [(0, 16, 2.565e9), (415e-9, 24, 2.50e9)]
 
 
 def test_threshold_offset_keeps_bit(tmp_path, capsys):
@@ -111,6 +111,15 @@ def test_threshold_offset_keeps_bit(tmp_path, capsys):
 
 def test_threshold_offset_drops_bit(tmp_path, capsys):
     assert run(tmp_path, synthetic(FAST_KEPT), n=257) == 0
+    assert figures(capsys)["decision_right"] == 0
+
+
+# 1.86 GHz from en at 107 ns counts 46, one low, and 4 x 46 > 185 fails,
+# but the tank runs above 1.85 GHz, so a dropped MSB is wrong
+
+def test_msb_dropped_above_target(tmp_path, capsys):
+    text = synthetic([(0, 16, 1.86e9), (415e-9, 8, 1.99e9)], enable=107e-9)
+    assert run(tmp_path, text) == 0
     assert figures(capsys)["decision_right"] == 0
 
 

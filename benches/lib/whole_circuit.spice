@@ -1,10 +1,11 @@
 * ----------------------------------------------------------------------------
 * whole_circuit.spice   VCO, bank drivers, hold switch and logic
 * ----------------------------------------------------------------------------
-* The deck sets ref_period and n_value, and gives the d_cosim model, cal, with
-* the library's path. 4 x count then compares the frequency with N in units
-* of the reference frequency. en rises at 5 ns while ref is high, so a stale
-* ref level would shorten the first window.
+* The deck sets ref_period, ref_delay and n_value, and gives the d_cosim
+* model, cal, with the library's path. 4 x count then compares the frequency
+* with N in units of the reference frequency. en rises at 5 ns while ref is
+* high, so a stale ref level would shorten the first window. ref_delay moves
+* every reference edge later, up to one div8 period.
 
 * supply and reference current
 vdd     vdd     0       {vdd}
@@ -12,7 +13,7 @@ vhigh   high    0       {vdd}
 xref    iref    vdd vdd                                                    bench_reference
 
 * reference clock, reset and enable, through their source impedance
-vref    ref_s   0       pulse({vdd} 0 {0.7*ref_period} 100p 100p {ref_period/2-100p} {ref_period})
+vref    ref_s   0       pulse({vdd} 0 {0.7*ref_period+ref_delay} 100p 100p {ref_period/2-100p} {ref_period})
 rref    ref_s   ref     50
 vrst    rst_s   0       pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})
 rrst    rst_s   rst_n   1k
