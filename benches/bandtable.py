@@ -108,8 +108,9 @@ def kvco(table):
 # ----------------------------------------------------------------------------
 
 def threshold(n):
-    """The logic keeps a bit while 4 x count exceeds this."""
-    return n - n // 256 - n // 1024
+    """The logic keeps a bit while 4 x count exceeds this. The offset is at
+    least one count, 4, and the threshold no less than 0."""
+    return max(n - max(n // 256 + n // 1024, 4), 0)
 
 
 def search_codes(table, n, ref_mhz=REF_MHZ):

@@ -106,6 +106,8 @@ module caytune_cal (
 
     logic        n_differs;
     logic        search_needed;
+    logic [9:0]  limit_large;
+    logic [9:0]  limit_small;
     logic [9:0]  limit;
     logic [4:0]  probe;
     logic        above;
@@ -117,8 +119,12 @@ module caytune_cal (
 
     // The offset N/256 + N/1024 places the chosen band so that a count one
     // off still leaves the target inside 0.3 to 0.9 V on the drawn core.
-    // 4 x count > T is the same test as count > floor(T / 4).
-    assign limit = 10'((n_kept - (n_kept >> 8) - (n_kept >> 10)) >> 2);
+    // Below N = 1024 it is held at one count (4), so a count one low never
+    // drops a trial that runs above N x fref, and the threshold stops at 0
+    // for N below 4. 4 x count > T is the same test as count > floor(T / 4).
+    assign limit_large = 10'((n_kept - (n_kept >> 8) - (n_kept >> 10)) >> 2);
+    assign limit_small = (|n_kept[9:2]) ? 10'(n_kept[9:2] - 8'd1) : 10'd0;
+    assign limit       = (|n_kept[11:10]) ? limit_large : limit_small;
 
     // The counter starts each window at 1023 - limit, so its bit 10 sets
     // when the count passes the limit and stays set while the low bits run

@@ -31,13 +31,20 @@ dont_use=$(printf -- ' -dont_use %s' $leaky_cells)
 # Synthesis
 # ----------------------------------------------------------------------------
 
+# Only single-drive cells are allowed, so ABC is given their load and drive
+# and buffers the wide fanouts, such as the counter's preset select.
+cat >"$out/abc.constr" <<CONSTR
+set_driving_cell sg13g2_buf_1
+set_load 0.005
+CONSTR
+
 cat >"$out/synth_cal.ys" <<YOSYS
 read_liberty -lib $typical
 read_slang $root/rtl/caytune_cal.sv --top caytune_cal
 hierarchy -check -top caytune_cal
 synth -top caytune_cal -flatten
 dfflibmap -liberty $typical
-abc -liberty $typical -D $(awk "BEGIN { print $period * 1000 }")$dont_use
+abc -liberty $typical -constr $out/abc.constr -D $(awk "BEGIN { print $period * 1000 }")$dont_use
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 insbuf -buf sg13g2_buf_1 A X

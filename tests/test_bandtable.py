@@ -132,7 +132,10 @@ def test_rule_known_pick():
     assert bandtable.rule(table, [2000]) == (0, pytest.approx(20))
 
 
-@pytest.mark.parametrize("n, expected", [(2000, 1992), (1032, 1027), (1023, 1020), (185, 185)])
+# below N = 1024 the offset is held at one count, and the threshold at 0
+
+@pytest.mark.parametrize("n, expected", [(2000, 1992), (1032, 1027), (1024, 1019), (1023, 1019),
+                                         (185, 181), (5, 1), (4, 0), (3, 0)])
 def test_threshold_offset(n, expected):
     assert bandtable.threshold(n) == expected
 

@@ -54,7 +54,7 @@ def figures(capsys):
     return found
 
 
-# one window: 200 to 400 ns, 1.92 GHz gives a count of 48 and 4 x 48 > 185
+# one window: 200 to 400 ns, 1.92 GHz gives a count of 48 and 4 x 48 > 181
 
 KEPT = [(0, 16, 1.92e9), (415e-9, 24, 1.86e9)]
 
@@ -97,25 +97,14 @@ def test_threshold_at_large_n(tmp_path, capsys):
     assert figures(capsys)["decision_right"] == 0
 
 
-# 2.565 GHz counts 64, and 256 > N - N/256 - N/1024 holds for N = 256
-# (threshold 255) but not for N = 257 (threshold 256); N - N/128 - N/512
-# would keep it at 257
+# The offset is one count at N = 185 (threshold 181), so a count of 46 keeps
+# the MSB. At 1.86 GHz from en at 107 ns the window counts 46, one low.
 
-FAST_KEPT = [(0, 16, 2.565e9), (415e-9, 24, 2.50e9)]
-
-
-def test_threshold_offset_keeps_bit(tmp_path, capsys):
-    assert run(tmp_path, synthetic(FAST_KEPT), n=256) == 0
+def test_count_one_low_keeps_msb(tmp_path, capsys):
+    text = synthetic([(0, 16, 1.86e9), (415e-9, 24, 1.79e9)], enable=107e-9)
+    assert run(tmp_path, text) == 0
     assert figures(capsys)["decision_right"] == 1
 
-
-def test_threshold_offset_drops_bit(tmp_path, capsys):
-    assert run(tmp_path, synthetic(FAST_KEPT), n=257) == 0
-    assert figures(capsys)["decision_right"] == 0
-
-
-# 1.86 GHz from en at 107 ns counts 46, one low, and 4 x 46 > 185 fails,
-# but the tank runs above 1.85 GHz, so a dropped MSB is wrong
 
 def test_msb_dropped_above_target(tmp_path, capsys):
     text = synthetic([(0, 16, 1.86e9), (415e-9, 8, 1.99e9)], enable=107e-9)
@@ -123,10 +112,19 @@ def test_msb_dropped_above_target(tmp_path, capsys):
     assert figures(capsys)["decision_right"] == 0
 
 
-# five windows: keep, drop, keep, drop, keep ends at code 10101
+# 1.845 GHz counts 46 and the rule keeps the MSB, but the tank runs below
+# 1.85 GHz, so the decision disagrees with the frequency
 
-SEARCH = [(0, 16, 1.92e9), (415e-9, 24, 1.85e9), (715e-9, 20, 1.89e9),
-          (1015e-9, 22, 1.83e9), (1315e-9, 21, 1.90e9)]
+def test_msb_kept_below_target(tmp_path, capsys):
+    assert run(tmp_path, synthetic([(0, 16, 1.845e9), (415e-9, 24, 1.775e9)])) == 0
+    assert figures(capsys)["decision_right"] == 0
+
+
+# five windows: keep, drop, keep, drop, keep ends at code 10101; a count of
+# 46 or more keeps a bit
+
+SEARCH = [(0, 16, 1.92e9), (415e-9, 24, 1.80e9), (715e-9, 20, 1.88e9),
+          (1015e-9, 22, 1.79e9), (1315e-9, 21, 1.90e9)]
 
 
 def test_search_counts_right_decisions(tmp_path, capsys):
@@ -136,9 +134,9 @@ def test_search_counts_right_decisions(tmp_path, capsys):
 
 
 def test_search_with_a_wrong_move(tmp_path, capsys):
-    # 1.84 GHz after a dropped bit is a wrong move, and its count of 46 then
+    # 1.78 GHz after a dropped bit is a wrong move, and its count of 44 then
     # disagrees with the kept bit that follows
-    segments = SEARCH[:2] + [(715e-9, 20, 1.84e9)] + SEARCH[3:]
+    segments = SEARCH[:2] + [(715e-9, 20, 1.78e9)] + SEARCH[3:]
     text = synthetic(segments, end=1.75e-6, hold_fall=1620e-9)
     assert run(tmp_path, text, mode="search") == 0
     assert figures(capsys)["decisions_right"] == 3

@@ -226,8 +226,11 @@ module caytune_cal_tb;
         return $rtoi(cycles) + ((cycles > $rtoi(cycles)) ? 1 : 0);
     endfunction
 
+    // the offset is held at one count, 4, below N = 1024
     function automatic int threshold_of(input int target);
-        return target - target / 256 - target / 1024;
+        automatic int offset = target / 256 + target / 1024;
+        if (offset < 4) offset = 4;
+        return target > offset ? target - offset : 0;
     endfunction
 
     function automatic int limit_of(input int target);
@@ -340,7 +343,7 @@ module caytune_cal_tb;
         check({name, " hold high and done low while searching"},
               search_slips == 0 && hold_rises <= 1,
               $sformatf("%0d slips", search_slips));
-        check({name, " decisions follow 4 x count > N - N/256 - N/1024"},
+        check({name, " decisions follow 4 x count > N - offset"},
               windows == 5 && decisions_right(target, 0, 4), $sformatf("%0d windows", windows));
     endtask
 
@@ -414,6 +417,8 @@ module caytune_cal_tb;
         check("first decision after reset", windows > 0
               && (window_end[0] - wake_time) < 450.0,
               $sformatf("%0.0f ns", window_end[0] - wake_time));
+        check("offset of one count at N=185: a count of 46 keeps a bit",
+              windows > 0 && window_limit[0] == 45, $sformatf("limit %0d", window_limit[0]));
         check("no settling wait after reset", windows > 0
               && (window_start[0] - wake_time) < 100.0 + 12.0 * div8_period,
               $sformatf("first count %0.0f ns after wake", window_start[0] - wake_time));

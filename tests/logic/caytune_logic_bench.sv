@@ -151,8 +151,11 @@ module caytune_logic_bench #(
     // Expected codes from the model
     // ------------------------------------------------------------------------
 
+    // the offset is held at one count, 4, below N = 1024
     function automatic int threshold_of(input int target);
-        return target - target / 256 - target / 1024;
+        automatic int offset = target / 256 + target / 1024;
+        if (offset < 4) offset = 4;
+        return target > offset ? target - offset : 0;
     endfunction
 
     function automatic real cycles(input int band, input real level);
