@@ -33,8 +33,8 @@ bank switch (div8_glitches). The two benches are listed below.
      - 10 MHz
      - 185
      - 0.37 us
-     - tt, slow, fast
-     - 2.5 min a corner
+     - tt, slow, fast, and slow at five reference phases
+     - 2.5 min a run
      - decision_us, decision_right, div8_glitches
    * - search
      - 20 MHz
@@ -45,12 +45,22 @@ bank switch (div8_glitches). The two benches are listed below.
      - decisions_right, div8_glitches
 
 At a 20 MHz reference one count is 80 MHz, about five band steps, and the
-offset of the rule is zero at this N, so the search keeps a bit while
-4 x count > 94 (1.88 GHz). The trials lie within about a count of that
+offset of the rule is one count at this N, so the search keeps a bit while
+4 x count > 90 (1.80 GHz). The trials lie within about a count of that
 threshold, so the search keeps and drops bits, and the path that it takes
 depends on where the div8 edges fall in each window. The run allows one
 missed reference edge at the start and still covers the last decision and
 the fall of hold.
+
+At slow the first bench also runs with the reference's first edge 0, 1, 2,
+3 and 4 ns later (ref_delay), over one div8 period, for the row
+first_decision_phases, so it makes eight runs in all. The plan gave first
+2.5 min a corner and set aside 10 min for the extraction of the buffer and
+prescaler in the whole-circuit runs, which first and search did not need,
+because both stayed within their own budgets on the extraction. The five
+phase runs take those 10 min and 2.5 min of the planted faults' 20 min
+(16.9 min in the CI run of commit 552d873), so first's budget is 2.5 min a
+run, 20 min for its eight runs.
 
 1.1 Accuracy settings
 ---------------------

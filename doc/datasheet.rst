@@ -23,10 +23,11 @@ every fourth code, because the tank's loss grows as the band falls.
 On the first wake after reset, the calibration logic holds the tuning line
 at 0.6 V and finds the band by a binary search. For each bit it counts
 divide-by-8 cycles over two reference periods and keeps the bit while
-4 x count > N - floor(N/256) - floor(N/1024). The code is retained through
-power-down, so a later wake with the same N starts in its band and done rises
-within a few div8 cycles. A buffer gives the synthesizer's divider a
-full-rate clock, and a three-stage TSPC prescaler clocks the logic.
+4 x count > N - offset(N), with the offset of section 8. The code is
+retained through power-down, so a later wake with the same N starts in its
+band and done rises within a few div8 cycles. A buffer gives the
+synthesizer's divider a full-rate clock, and a three-stage TSPC prescaler
+clocks the logic.
 
 A real-number SystemVerilog model of the VCO, with parameters fitted at each
 corner to the extracted core, serves the synthesizer's chip simulations.
@@ -146,7 +147,7 @@ The logic's sequence is given below.
    * - en rises, search needed
      - After reset, with recal high, or with n unlike the stored N. hold stays high and done low.
    * - Each bit, MSB first
-     - The trial code is applied, the logic waits for a ref edge and counts div8 cycles for two ref periods, then keeps the bit if 4 x count > N - floor(N/256) - floor(N/1024).
+     - The trial code is applied, the logic waits for a ref edge and counts div8 cycles for two ref periods, then keeps the bit if 4 x count > N - offset(N) (section 8).
    * - Search complete
      - code holds the result, hold falls, done rises and N is stored.
    * - en rises, no search needed
@@ -412,11 +413,39 @@ and up to 1 us to each next edge, 15.1 us at most. After a wake with hold
 re-asserted, the first count waits two more reference periods so that a
 released tuning line can return to 0.6 V.
 
-A count can be one off, which is 4 MHz at a 1 MHz reference. The offset
-floor(N/256) + floor(N/1024), 9 to 10 MHz over the N range, places the chosen
-band so that N lies inside it between 0.3 and 0.9 V even when the count is
-one high. The bands bench applies the search to its own transistor table for
-every N from 1900 to 2100 (rule_misses and rule_margin_mhz in section 5).
+A count can be one off, which is 4 MHz at a 1 MHz reference. The offset is
+given below. From N = 1024 it is floor(N/256) + floor(N/1024), 8 to 10 MHz
+over the N range, which places the chosen band so that N lies inside it
+between 0.3 and 0.9 V even when the count is one high. The bands bench
+applies the search to its own transistor table for every N from 1900 to
+2100 (rule_misses and rule_margin_mhz in section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - N
+     - offset(N)
+     - Threshold T, the bit kept while 4 x count > T
+   * - 0 to 3
+     - 4
+     - 0
+   * - 4 to 1023
+     - 4
+     - N - 4
+   * - 1024 to 4095
+     - floor(N/256) + floor(N/1024)
+     - N - offset(N)
+
+Below N = 1024 the offset is one count, so a count one low never drops a
+trial that runs above N x fref. The specification's first-decision row runs
+at a 10 MHz bench reference with N = 185, where one count of the window is
+40 MHz and code 16 runs 0.42 counts above N x fref at slow (1866.6 MHz
+against 1850 MHz). There a count of 46 (1840 MHz) keeps the MSB, so the
+first decision does not depend on where the reference edges fall against
+div8. The first bench runs at slow with the reference's first edge stepped
+by 1 ns over one div8 period (first_decision_phases), and `make corners`
+runs the same five phases at every point of the grid.
 
 The model's calibration at N = 2000, with the logic's RTL driving the model
 and a 1 MHz reference, is listed below (`make model`, model bench, each

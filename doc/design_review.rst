@@ -16,7 +16,7 @@ from a second reading of the logic's sequences, DR-14 to DR-24 from the
 review of the first cut and of the revised plan, and DR-25 to DR-27 and DR-29
 to DR-33 from the review of the work beyond the specification (the tuning
 window, the coverage, the skewed corners, the CPU table, the model's clock and
-the drawn buffer and prescaler).
+the drawn buffer and prescaler). DR-34 comes from the first decision at slow.
 
 1.1 First review
 ----------------
@@ -247,3 +247,8 @@ drawn buffer and prescaler.
      - The kit's deck leaves out LU.b and the wide-metal spacing, and the project's script for them ran only on the core, so a drawn buffer or prescaler could break either rule unseen.
      - scripts/layout_rules.py runs on every drawn block.
      - make rules, which make unit and so CI run, and make core, make buffer and make prescaler.
+   * - DR-34
+     - high
+     - At slow code 16 runs 0.42 counts above N x fref (N = 185); a count one low drops the MSB.
+     - Offset held at one count below N = 1024.
+     - first_decision_phases at slow, and make corners.

@@ -617,3 +617,30 @@ phase accumulator of the clock output takes each edge from the accumulated
 phase and the absolute time, so the rounding no longer builds up, and the
 model's Kvco now matches its own exact slope within 1e-5 (logic and model
 runs at tt, before and after, on the same tables).
+
+1.36 First decision at slow decided by the reference's phase
+------------------------------------------------------------
+
+At slow the first bench's window held code 16 at 1866.6 MHz, 0.42 counts
+above N x fref = 1850 MHz, where one count of the two-period window is
+40 MHz at the 10 MHz bench reference. The window counts 46 or 47 as the
+reference edges fall against div8, and at 46 the rule 4 x count > 185 fails,
+so the MSB was dropped and the tank moved to 1990.8 MHz, away from N x fref.
+With the reference's first edge stepped by 1 ns over 0 to 4 ns (first bench,
+extracted blocks, scratch runs of the stricter judge), the count was 46 and
+the decision wrong at 0 and 4 ns. The bench had passed, because its judge
+checked the bit against the rule on its own count and accepted a count one
+low. The offset floor(N/256) + floor(N/1024) is zero at N = 185.
+
+Moving code 16 above 1880 MHz at slow, where every phase counts 47, would
+raise it by 14 MHz or more with no margin for the count, while the fast
+corner's cover_low has 8 MHz to its centred limit and a smaller bit 4 would
+uneven the bank's steps. The offset is therefore held at one count, 4,
+below N = 1024, so a count one low never drops a trial that runs above
+N x fref. At N = 185 a count of 46 (1840 MHz) keeps the MSB, 26 MHz below
+code 16 at slow, and the first decision is right at all five phases there
+(tank then at 1766.9 MHz). From N = 1024 the threshold is unchanged, so
+the search over N = 1900 to 2100 and its margin are too. The judge now also
+requires the MSB to be kept exactly when the tank runs above N x fref, and
+the phases run in CI at slow (first_decision_phases) and at every point of
+make corners.

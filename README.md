@@ -11,9 +11,10 @@ band, from 2.4 mA at code 0 to 3.8 mA at code 31 in 0.2 mA steps every fourth
 code, because the tank's loss grows as the band falls. On the first wake after
 reset the calibration logic holds the tuning line at 0.6 V and finds the band
 by a binary search: for each bit it counts divide-by-8 cycles over two
-reference periods and keeps the bit while 4 x count exceeds
-N - floor(N/256) - floor(N/1024). The code is retained through power-down, so
-a later wake with the same N starts in its band.
+reference periods and keeps the bit while 4 x count exceeds N less an
+offset, floor(N/256) + floor(N/1024) from N = 1024 and one count (4) below
+it. The code is retained through power-down, so a later wake with the same N
+starts in its band.
 
 The tank core (pair, tail, bank and varactor), the buffer and the prescaler
 are drawn in Magic, and every bench simulates their capacitance-only
@@ -286,7 +287,7 @@ of each run in the CI run, with the other runs sharing the machine.
 | Bench | Runs | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
 | bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick, core, buffer and prescaler | 10 min a corner | 9.3 min | 8.3 min | 9.5 min |
-| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us | 2.5 min a corner | 2.4 min | 2.1 min | 2.4 min |
+| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us; at slow also with the reference's first edge 0 to 4 ns later | 2.5 min a run | 2.4 min | 2.1 min | 2.4 min |
 | search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 5 min | 4.9 min | | |
 | wake | Core, inductor, buffer and prescaler, 8 codes, 115 ns from enable, at -40 and 85 C | 4.5 min a run | 5.5 and 4.8 min | 4.6 and 4.5 min | 5.5 and 5.2 min |
 | startup | Same chain at code 31, 10 mismatch samples | 0.5 min a sample | 0.58 to 0.60 min a sample | | |
@@ -335,8 +336,9 @@ catches.
 eight points where ss or ff meets 1.08 or 1.32 V and -40 or 85 C (wcs
 passives with ss, bcs with ff), at ss against bcs passives and ff against wcs
 passives, and at the skewed points sf, 1.08 V, 85 C (wcs) and fs, 1.32 V,
--40 C (bcs), plus the ten-sample start-up run. It writes every figure,
-failures too, to `doc/corners.rst`. The last grid run (`make corners
+-40 C (bcs), plus the ten-sample start-up run. first runs at each point with
+the reference's first edge at five phases over one div8 period. It writes
+every figure, failures too, to `doc/corners.rst`. The last grid run (`make corners
 CORNER_JOBS=7` on commit 552d873, with the core, buffer and prescaler
 extracted, 35 min 4 s and 212.7 core-minutes) met every row at every point
 except the bias generator's noise (4.47 to 9.88 nV/sqrt(Hz) against 5, met
