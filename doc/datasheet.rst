@@ -179,7 +179,7 @@ corners sf (1.08 V, 85 C, wcs) and fs (1.32 V, -40 C, bcs).
    * - Temperature
      - -40 to 85 C, 27 C typical
    * - Reference current iref
-     - 100 uA from a PMOS mirror on vdd
+     - 100 uA from a 1:1 PMOS mirror on vdd, two sg13_lv_pmos of 16 um by 0.5 um in four fingers set by 100 uA, as in every bench. The pin feeds the tail mirror's diode through its enable switch, so a source with less headroom at 1.08 V gives less current and less amplitude, and code 31's wake amplitude at slow and 85 C falls with it toward the 0.4 V limit.
    * - Tuning voltage vtune
      - 0.3 to 0.9 V
    * - Hold reference vmid
@@ -202,6 +202,11 @@ commit 552d873 (`.ci/run` on a clean clone), and the table is written by
 scripts/datasheet_table.py from that run's values.csv.
 
 .. include:: datasheet_table.rst
+
+model_agreement compares the model with the model bench's own transistor
+runs at a 10 ps trapezoidal step, which read the tank 2 to 4 MHz low
+(doc/cpu.rst, section 2.1); the model carries that offset. current_active is measured at
+code 0 and 0.3 V, where the tail current is least; lower bands draw more.
 
 bias_generator_noise is a project row and is not met at any corner: the
 replica bias puts 6.8 to 8.3 nV/sqrt(Hz) on both gates at 1 MHz against
@@ -590,12 +595,14 @@ rise. The parameter file's keys are listed below.
      - V
      - Envelope at the first clk edge after which clk follows the tank, the larger of codes 0 and 31
 
-The model is judged at each corner against its own transistor runs: all 32
-codes at 0.6 V, of which 25 were never used to set it, the tuning gain at
-0.6 V of codes 0 and 31 (the model's local slope against the transistors'
-slope from 0.55 to 0.65 V), and the settling time of codes 0 and 31 from the
-same small kick. The results of the model bench in the CI run of commit bf67aae are listed
-below.
+The model is judged at each corner against its own transistor runs, at a
+10 ps trapezoidal step that reads the tank 2 to 4 MHz low (doc/cpu.rst,
+section 2.1), so the model carries that offset against the circuit. It is
+judged on all 32 codes at 0.6 V, of which 25 were never used to set it,
+the tuning gain at 0.6 V of codes 0 and 31 (the model's local slope against
+the transistors' slope from 0.55 to 0.65 V), and the settling time of codes
+0 and 31 from the same small kick. The results of the model bench in the CI
+run of commit bf67aae are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -60,7 +60,12 @@ as kit schematics and the logic co-simulated or as its routed standard-cell
 netlist.
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast
 is ff, 1.32 V, 85 C with bcs passives. The wake rows run every corner at -40
-and 85 C in place of its own temperature.
+and 85 C in place of its own temperature. Every bench feeds iref from a 1:1
+PMOS mirror on vdd (two sg13_lv_pmos of 16 um by 0.5 um in four fingers),
+set by 100 uA. The iref pin feeds the tail mirror's diode through its enable
+switch, so a source with less headroom at 1.08 V gives less current and less
+amplitude, and code 31's wake amplitude at slow and 85 C falls with it
+toward the 0.4 V limit.
 
 The results are listed below, each row's figure over its runs at each corner.
 
@@ -116,7 +121,11 @@ The results are listed below, each row's figure over its runs at each corner.
 The model rows come from the real-number model with each corner's own
 parameters, the logic rows from the RTL around the model (logic_bench,
 logic_reset) and from the RTL and gate-level netlist (logic_cases), and the
-flow rows from the routed logic. The bias generator's noise is the one row
+flow rows from the routed logic. model_agreement compares the model with
+the model bench's own transistor runs at a 10 ps trapezoidal step, which
+read the tank 2 to 4 MHz low (doc/cpu.rst, section 2.1); the model carries
+that offset. current_active is measured at code 0 and 0.3 V, where the tail
+current is least; lower bands draw more. The bias generator's noise is the one row
 not met, and stands in `signoff/pending` with three recorded attempts. The datasheet,
 `doc/datasheet.rst`, gives each row's worst corner and margin.
 
