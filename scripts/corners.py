@@ -22,9 +22,6 @@ OUTPUT = "doc/corners.rst"
 
 BENCHES = ("bands", "wake", "first", "varactor_bias")
 
-# the reference's first edge stepped over one div8 period
-PHASES = ("0", "1n", "2n", "3n", "4n")
-
 FIGURE = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.eE+-]+?)(?:\.\.(-?[0-9.eE+-]+))?"
                     r"(?:\(sigma [0-9.eE+-]+\))?$")
 
@@ -75,6 +72,17 @@ def points(config=CONFIG, limits_path=LIMITS[0]):
     return found
 
 
+def phases(path=LIMITS[1], row="first_decision_phases"):
+    """ref_delay values of the sign-off row that steps the reference's phase."""
+    with open(os.path.join(ROOT, path), "rb") as handle:
+        for spec in tomllib.load(handle).get("spec", []):
+            if spec["name"] == row:
+                values = spec.get("at", {}).get("ref_delay")
+                if values:
+                    return [str(value) for value in values]
+    raise RunError(f"no ref_delay values in row {row} of {path}")
+
+
 def tighter(old, new):
     """The stricter of two (min, max) bounds on one figure."""
     least = [value for value in (old[0], new[0]) if value is not None]
@@ -122,7 +130,7 @@ def run(bench, point, temperature, reuse=False):
     if bench == "wake":
         command += ["--at", f"temp={temperature}"]
     if bench == "first":
-        command += ["--at", "ref_delay=" + ",".join(PHASES)]
+        command += ["--at", "ref_delay=" + ",".join(phases())]
     if bench == "startup":
         command += ["--samples", "10"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -178,9 +186,10 @@ def write(rows, path):
         "at typical. Each run is `signoff sim` of that bench at that point, with the",
         "core, buffer and prescaler as their extractions and the bank drivers as",
         "kit schematics, and a figure given as a range is the least and greatest",
-        "over the codes, samples or phases of the run. The first bench runs with",
-        "the reference's first edge at 0, 1, 2, 3 and 4 ns after its own time",
-        "(ref_delay). The status names every figure outside its sign-off limit.",
+        "over the codes, samples or phases of the run. The first bench runs once",
+        "for each ref_delay of the row first_decision_phases, which moves the",
+        "reference's edges later by up to one div8 period. The status names every",
+        "figure outside its sign-off limit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -51,6 +51,15 @@ def test_summary_of_phases_takes_the_worst():
         "decision_right 0 below 1"]
 
 
+def test_phases_from_the_signoff_row():
+    assert corners.phases() == ["0", "1n", "2n", "3n", "4n"]
+
+
+def test_phases_of_a_missing_row_fail():
+    with pytest.raises(corners.RunError):
+        corners.phases(row="no_such_row")
+
+
 def test_summary_of_another_point_is_not_read():
     with pytest.raises(corners.RunError):
         corners.parse_summary(WAKE, "wake", "ss_1v08_m40")
