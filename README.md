@@ -348,13 +348,15 @@ passives, and at the skewed points sf, 1.08 V, 85 C (wcs) and fs, 1.32 V,
 -40 C (bcs), plus the ten-sample start-up run. first runs at each point with
 the reference's first edge at five phases over one div8 period. It writes
 every figure, failures too, to `doc/corners.rst`. The last grid run (`make corners
-CORNER_JOBS=7` on commit 552d873, with the core, buffer and prescaler
-extracted, 35 min 4 s and 212.7 core-minutes) met every row at every point
+CORNER_JOBS=6` on commit ae2689e, with the core, buffer and prescaler
+extracted, 83 min 19 s and 448.9 core-minutes) met every row at every point
 except the bias generator's noise (4.47 to 9.88 nV/sqrt(Hz) against 5, met
-at two points), which stands in `signoff/pending`. div8 had no glitch at
-any point, ss, 1.08 V, 85 C included. Over the grid the split is 0.493 to
-0.595 (0.530 to 0.552 at typical), the search margin 5.44 to 7.75 MHz with
-no N missed, cover_low at most 1838 MHz and cover_high at least 2159 MHz.
+at two points), which stands in `signoff/pending`. The first decision was
+right at all five phases of the reference at every point, within 0.3364 us,
+and div8 had no glitch at any point, ss, 1.08 V, 85 C included. Over the
+grid the split is 0.493 to 0.595 (0.530 to 0.552 at typical), the search
+margin 5.44 to 7.75 MHz with no N missed, cover_low at most 1838 MHz and
+cover_high at least 2159 MHz.
 
 `make cal-sweep` runs the model bench at the three sign-off corners and the
 twelve grid points, each calibrating the model to every N from 1900 to 2100, and
@@ -363,7 +365,11 @@ CORNER_JOBS=4`, on the extraction of the replica-biased core, 21 min 27 s
 and 79.4 core-minutes while the corner grid shared the machine) landed every
 N in band at all 15 points. It was not run again with the drawn buffer and
 prescaler; the model bench's calibration_sweep row, which CI runs at the
-three sign-off corners, landed every N in band there.
+three sign-off corners, landed every N in band there. The logic's threshold
+is the same for every N from 1024 upward since the offset was held at one
+count below it (a scratch Icarus comparison of the RTL's limit with the bench's
+rule for every N), so the present logic decides every N of the sweep as the
+swept logic did.
 
 The whole CI run (`.ci/run`, with the build and the flow, the unit tests,
 the layout rule script and the four `signoff run`s) took 25 min 5 s of wall
