@@ -257,10 +257,11 @@ outside its chosen band (rule_misses 0). The split, the fraction of a band's
 0.3 to 0.9 V tuning that lies below 0.6 V, is 0.530 to 0.552 at typical, and
 the project rows hold it within 0.05 of that at every corner. On the corner
 grid of `make corners` (doc/corners.rst, thirteen points with the skewed
-process corners) the split is 0.493 to 0.596, the search margin 5.25 to
-7.96 MHz, the covered range reaches down to 1834 to 1838 MHz at the points
-with bcs passives and up to 2160 to 2168 MHz at those with wcs passives, and
-Kvco is at most 139.2 MHz/V.
+process corners, run on commit ae2689e, extracted core, buffer and
+prescaler) the split is 0.493 to 0.595, the search margin 5.44 to
+7.75 MHz, the covered range reaches down to 1834 to 1838 MHz at the points
+with bcs passives and up to 2159 to 2167 MHz at those with wcs passives, and
+Kvco is at most 138.7 MHz/V.
 
 Figures 1 to 4 are drawn by scripts/datasheet_plots.py from the run folders
 of the CI run of commit bf67aae.
