@@ -60,7 +60,10 @@ prescaler in the whole-circuit runs, which first and search did not need,
 because both stayed within their own budgets on the extraction. The five
 phase runs take those 10 min and 2.5 min of the planted faults' 20 min
 (16.9 min in the CI run of commit 552d873), so first's budget is 2.5 min a
-run, 20 min for its eight runs.
+run, 20 min for its eight runs. In the CI run of commit 9aca5fb first took
+3.2, 2.7 and 3.2 min at tt, slow and fast and 1.8 to 1.9 min a phase run,
+18.5 min in all, while that run as a whole was over its ceiling
+(signoff/pending).
 
 1.1 Accuracy settings
 ---------------------

@@ -198,15 +198,19 @@ for the wake rows, -40 and 85 C at each), where it occurred, its margin to
 the nearer limit, and the view that it comes from. Extracted means the
 drawn blocks' capacitance-only extractions (core, buffer and prescaler),
 with the bank drivers as kit schematics. The figures come from the CI run of
-commit 552d873 (`.ci/run` on a clean clone), and the table is written by
+commit 9aca5fb (`.ci/run` on a clean clone), and the table is written by
 scripts/datasheet_table.py from that run's values.csv.
 
 .. include:: datasheet_table.rst
 
 model_agreement compares the model with the model bench's own transistor
 runs at a 10 ps trapezoidal step, which read the tank 2 to 4 MHz low
-(doc/cpu.rst, section 2.1); the model carries that offset. current_active is measured at
-code 0 and 0.3 V, where the tail current is least; lower bands draw more.
+(doc/cpu.rst, section 2.1); the model carries that offset. current_active
+is measured at code 0 and 0.3 V, where the tail current is least; lower
+bands draw more. The first decision is right at every corner, and at slow
+also at each of five phases of the reference over one div8 period
+(first_decision_phases), where code 16 runs less than one count above
+N x fref (section 8).
 
 bias_generator_noise is a project row and is not met at any corner: the
 replica bias puts 6.8 to 8.3 nV/sqrt(Hz) on both gates at 1 MHz against
@@ -645,10 +649,11 @@ varactor curve is only extrapolated.
 10. Power-down current
 ======================
 
-The supply currents in the CI run of commit bf67aae are listed below. Active
-current is measured at typical with the VCO at code 0 and 0.3 V, the bank
-drivers and the routed logic; power-down current at fast with the code
-retained and vmid held at 0.6 V through 100 ohm.
+The supply currents in the CI run of commit 9aca5fb are listed below. Active
+current is measured at typical with the VCO at code 0 and 0.3 V, where the
+tail current is least (lower bands draw more), with the bank drivers and the
+routed logic; power-down current at fast with the code retained and vmid
+held at 0.6 V through 100 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -658,12 +663,12 @@ retained and vmid held at 0.6 V through 100 ohm.
      - Value
      - Limit
      - Corner
-   * - Active supply current
-     - 4.071 mA
+   * - Active supply current, code 0
+     - 4.209 mA
      - 10 mA
      - tt
    * - Power-down supply current, vdd and the magnitude of the vmid current
-     - 3.529 uA
+     - 3.803 uA
      - 5 uA
      - fast
 
@@ -675,12 +680,12 @@ The power-down current by block, from the same sleep run, is listed below.
 
    * - Block
      - Current at fast
-   * - Calibration logic, 445 cells, routed
-     - 2.677 uA
-   * - Buffer
-     - 0.322 uA
+   * - Calibration logic, 471 cells, routed
+     - 2.829 uA
    * - Bank switch bias, varactor bias reference and tail enable
-     - 0.254 uA
+     - 0.365 uA
+   * - Buffer
+     - 0.334 uA
    * - Tail and reference switch
      - 0.136 uA
    * - Prescaler
@@ -784,7 +789,7 @@ which reads 1.2 V, the end of the model's search range, at tt) and the decision'
 logic bench's failures).
 
 The CPU time of each bench is listed below, from the CI run of commit
-552d873, against its budget for one run on one core. Each figure is the
+9aca5fb, against its budget for one run on one core. Each figure is the
 wall time of that run's folder while the other runs shared the eight cores.
 
 .. list-table::
@@ -798,59 +803,60 @@ wall time of that run's folder while the other runs shared the eight cores.
    * - bands
      - 32 codes at five tuning levels, 10 ns each
      - 10 min a corner
-     - 8.3 to 9.5 min
+     - 10.2 to 12.5 min
    * - first
-     - Whole circuit, 10 MHz reference, N = 185, 0.37 us
-     - 2.5 min a corner
-     - 2.1 to 2.4 min
+     - Whole circuit, 10 MHz reference, N = 185, 0.37 us, at tt, slow and fast and at five reference phases at slow
+     - 2.5 min a run
+     - 2.7 to 3.2 min, and 1.8 to 1.9 min a phase
    * - search
      - Whole circuit, 20 MHz reference, N = 94, typical only
      - 5 min
-     - 4.9 min
+     - 6.4 min
    * - wake
      - Eight codes, 115 ns each, at -40 and 85 C
      - 4.5 min a run
-     - 4.5 to 5.5 min
+     - 5.7 to 7.3 min
    * - startup
      - Code 31, one mismatch sample
      - 0.5 min a sample
-     - 0.58 to 0.60 min
+     - 0.67 to 0.95 min
    * - supply and sleep
      - Active at typical, power-down at fast
      - 4.5 min together
-     - 2.8 and 0.6 min
+     - 4.0 and 0.85 min
    * - model
      - 62 transistor runs and the model with the logic
      - 5 min a corner
-     - 3.9 to 4.6 min
+     - 4.3 to 5.3 min
    * - buffer_loop, noise and varactor_bias
      - .ac loop gain, .noise with every term, the varactor bias
      - 1 min in all
-     - 0.27 to 0.37 min a corner
+     - 0.32 to 0.42 min a corner
    * - drawn core
      - DRC, LVS, extraction and core_top
      - 1 min
-     - 0.8 min
+     - 1.1 min
    * - drawn buffer
      - DRC, LVS, extraction and buffer_top
      - 3 min
-     - 1.5 min
+     - 2.0 min
    * - drawn prescaler
      - DRC, LVS, extraction and prescaler_top
      - 3 min
-     - 3.0 min
+     - 3.8 min
    * - logic bench and flow
      - Flow (in the build, two threads), logic bench, logic_cases
      - 6 min in all
-     - 1.6, 1.3 and 1.1 min
+     - 2.2, 1.5 and 1.3 min
    * - planted faults
      - supply at tt, two LVS, model at three corners, logic bench
      - 20 min in all
-     - 2.9, under 0.2, 12.6 and 1.2 min
+     - 3.5, under 0.3, 14.2 and 1.4 min
 
-The whole CI run (`time .ci/run` on a clean clone of commit 552d873, 8
-cores) took 25 min 5 s of wall time and 116.6 core-minutes of CPU (115.1
-user, 1.5 system), against 30 minutes and 150 core-minutes. wake and the
-start-up samples are over their own budgets by up to 1.0 and 0.1 min in this
-run, which stands in signoff/pending, and one run's CPU figures vary by about
-a quarter on this machine.
+The whole CI run (`time .ci/run` on a clean clone of commit 9aca5fb, 8
+cores) took 30 min 16 s of wall time and 155.3 core-minutes of CPU (153.4
+user, 1.9 system), against 30 minutes and 150 core-minutes, which stands in
+signoff/pending with every bench that ran over its budget. The bands deck, unchanged
+since the run of commit 552d873 (116.6 core-minutes), took 10.2 min at
+typical alone on the machine that day against 9.3 min under load in that
+run, and one run's CPU figures vary by about a quarter on this machine.

@@ -61,7 +61,7 @@ The supply current in power-down is measured at the fast corner (ff, 1.32 V,
 its own sense source in the sleep bench, and the figures are averages over
 30 to 40 ns of a transient that starts with the logic reset and en low. The
 table below gives the sleep bench at the fast corner in the CI run of commit
-552d873, with vmid held at 0.6 V through 100 ohm and sensed, with the core,
+9aca5fb, with vmid held at 0.6 V through 100 ohm and sensed, with the core,
 buffer and prescaler as their extractions, the logic as its routed netlist
 from the OpenROAD flow and the bank drivers as kit schematics.
 
@@ -72,9 +72,9 @@ from the OpenROAD flow and the bank drivers as kit schematics.
    * - Block
      - Current (uA)
      - Leakage path
-   * - Calibration logic (445 cells, 53 flip-flops, routed)
-     - 2.677
-     - Every cell; 60 of the cells are buffers that the flow added at the ports, in the clock tree and for fanout
+   * - Calibration logic (471 cells, 53 flip-flops, routed)
+     - 2.829
+     - Every cell; 76 of the cells are sg13g2_buf_1
    * - Tail and reference switch
      - 0.136
      - Mirror output devices through the opened foot switches, fed from the tank through the pair, and the opened iref switch
@@ -100,7 +100,7 @@ from the OpenROAD flow and the bank drivers as kit schematics.
      - 0.048
      - Enable buffer and the load inverters on div8 and the logic outputs
    * - Total
-     - 3.651
+     - 3.803
      -
 
 Note that the current that leaks into the iref pin is counted with the tail,
@@ -124,10 +124,12 @@ stored.
 The netlist that the supply and sleep benches simulate comes from the kit's
 stock OpenROAD flow (scripts/flow.sh, flow/config.mk), with ABC mapping for
 area, sg13g2_buf_1 as the port buffer and no decap cells in the fill. The
-routed design holds 445 cells. Its slack in the CI run, at 320 MHz with a 5%
-derate and the worst of the slow and fast corners, is given below together
-with the Yosys netlist of the logic_cases bench (scripts/synth_cal.sh,
-OpenSTA, no wires).
+routed design holds 471 cells. Its slack in the CI run of commit 9aca5fb,
+at 320 MHz with a 5% derate and the worst of the slow and fast corners, is
+given below together with the Yosys netlist of the logic_cases bench
+(scripts/synth_cal.sh, OpenSTA, no wires). That netlist is mapped with
+ABC given the drive and load of the single-drive cells, so the wide fanouts
+are buffered.
 
 .. list-table::
    :header-rows: 1
@@ -137,14 +139,14 @@ OpenSTA, no wires).
      - Setup slack (ns)
      - Hold slack (ns)
    * - Routed, worst of slow and fast
-     - 0.158
-     - 0.132
+     - 0.262
+     - 0.134
    * - Yosys, slow, 1.08 V, 125 C
-     - 0.109
+     - 0.235
      - 0.277
    * - Yosys, typical, 1.20 V, 25 C
-     - 1.197
+     - 1.286
      - 0.176
    * - Yosys, fast, 1.32 V, -40 C
-     - 1.819
+     - 1.880
      - 0.118

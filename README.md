@@ -55,7 +55,7 @@ with its parameter files in `model/`, the logic's OpenROAD set-up is in
 
 Every figure below comes from the CI run of `make test` on a clean clone
 (`signoff run` of the four configurations in the `.ci/run` of commit
-552d873), on the extracted core, buffer and prescaler with the bank drivers
+9aca5fb), on the extracted core, buffer and prescaler with the bank drivers
 as kit schematics and the logic co-simulated or as its routed standard-cell
 netlist.
 Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast
@@ -84,8 +84,8 @@ The results are listed below, each row's figure over its runs at each corner.
 | wake_frequency_settle | at most 100 | ns | 7.489 to 25.99 | 9.954 to 30.96 | 5.956 to 19.35 | met |
 | startup_mismatch_amplitude | at least 0.4, at most 1.1 | V | 0.7355 to 0.776 |  |  | met |
 | startup_mismatch_settle | at most 100 | ns | 21.94 to 27.3 |  |  | met |
-| current_active | at most 10 | mA | 4.224 |  |  | met |
-| current_sleep | at most 5 | uA |  |  | 3.651 | met |
+| current_active | at most 10 | mA | 4.209 |  |  | met |
+| current_sleep | at most 5 | uA |  |  | 3.803 | met |
 | buffer_stability | at least 60 | deg | 69.86 | 73.92 | 74.44 | met |
 | model_agreement | at most 0.25 | % | 0.0849 | 0.0685 | 0.0695 | met |
 | calibration_time | at most 20 | us | 14.89 | 14.88 | 14.89 | met |
@@ -93,8 +93,8 @@ The results are listed below, each row's figure over its runs at each corner.
 | logic_bench | at most 0 |  | 0 |  |  | met |
 | logic_reset | at most 0 |  | 0 |  |  | met |
 | flow_violations | at most 0 |  | 0 |  |  | met |
-| flow_setup | at least 0 | ns | 0.158 |  |  | met |
-| flow_hold | at least 0 | ns | 0.132 |  |  | met |
+| flow_setup | at least 0 | ns | 0.262 |  |  | met |
+| flow_hold | at least 0 | ns | 0.134 |  |  | met |
 | phase_noise | at most -110 | dBc/Hz | -120.9 | -120.6 | -120.8 | stretch row, met |
 | calibration_sweep | at most 0 |  | 0 | 0 | 0 | stretch row, met |
 | search_rule_misses | at most 0 |  | 0 | 0 | 0 | met |
@@ -104,6 +104,7 @@ The results are listed below, each row's figure over its runs at each corner.
 | split_low | at least 0.48 |  | 0.5297 | 0.5055 | 0.5596 | met |
 | split_high | at most 0.6 |  | 0.5517 | 0.524 | 0.5756 | met |
 | first_div8_clean | at most 0 |  | 0 | 0 | 0 | met |
+| first_decision_phases | at least 1 |  |  | 1 |  | met |
 | search_div8_clean | at most 0 |  | 0 |  |  | met |
 | band_amplitude_low | at least 0.4 | V | 0.7564 | 0.5728 | 0.905 | met |
 | band_amplitude_high | at most 1.1 | V | 0.8833 | 0.7399 | 0.9763 | met |
@@ -125,8 +126,12 @@ flow rows from the routed logic. model_agreement compares the model with
 the model bench's own transistor runs at a 10 ps trapezoidal step, which
 read the tank 2 to 4 MHz low (doc/cpu.rst, section 2.1); the model carries
 that offset. current_active is measured at code 0 and 0.3 V, where the tail
-current is least; lower bands draw more. The bias generator's noise is the one row
-not met, and stands in `signoff/pending` with three recorded attempts. The datasheet,
+current is least; lower bands draw more. The first decision is right at
+every corner, and at slow also at each of five phases of the reference over
+one div8 period (first_decision_phases), where code 16 runs less than one
+count above N x fref; the search offset of one count below N = 1024 keeps
+it so. The bias generator's noise is the one row not met, and stands in
+`signoff/pending` with three recorded attempts. The datasheet,
 `doc/datasheet.rst`, gives each row's worst corner and margin.
 
 Each drawn block's own row, from its configuration of kind analog in the same
@@ -295,21 +300,21 @@ of each run in the CI run, with the other runs sharing the machine.
 
 | Bench | Runs | Budget | tt | slow | fast |
 |---|---|---|---|---|---|
-| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick, core, buffer and prescaler | 10 min a corner | 9.3 min | 8.3 min | 9.5 min |
-| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us; at slow also with the reference's first edge 0 to 4 ns later | 2.5 min a run | 2.4 min | 2.1 min | 2.4 min |
-| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 5 min | 4.9 min | | |
-| wake | Core, inductor, buffer and prescaler, 8 codes, 115 ns from enable, at -40 and 85 C | 4.5 min a run | 5.5 and 4.8 min | 4.6 and 4.5 min | 5.5 and 5.2 min |
-| startup | Same chain at code 31, 10 mismatch samples | 0.5 min a sample | 0.58 to 0.60 min a sample | | |
-| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4.5 min together | 2.8 min | | 0.6 min |
-| model | 62 runs of the core, buffer and prescaler, the fit, and the model with the logic's RTL | 5 min a corner | 4.5 min | 3.9 min | 4.6 min |
-| buffer_loop, noise, varactor_bias | .ac loop gain in the extracted buffer; .noise with every phase-noise term; the varactor bias from power-down, .op and .noise | 1 min in all | 0.36 min | 0.27 min | 0.37 min |
-| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 6 min with the flow and logic bench | 1.1 min | | |
-| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.3 min | | |
-| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 1.6 min | | |
-| caytune_core | DRC, LVS, extraction and core_top, beside caytune.toml on one core | 1 min | 0.8 min in all | | |
-| caytune_buffer | DRC, LVS, extraction and buffer_top at -40 and 85 C, beside caytune.toml on one core | 3 min | 1.5 min in all | | |
-| caytune_prescaler | DRC, LVS, extraction and prescaler_top at -40 and 85 C, beside caytune.toml on one core | 3 min | 3.0 min in all | | |
-| faults | Supply with inverting drivers; LVS of the two faulty layouts; model with a wrong bank unit; logic bench with the decision inverted | 20 min in all | 2.9, under 0.1, under 0.1, 4.4 and 1.2 min | 3.9 min (model) | 4.3 min (model) |
+| bands | 32 codes at 0.3, 0.55, 0.6, 0.65 and 0.9 V, 10 ns each from its own operating point and a 4 mA kick, core, buffer and prescaler | 10 min a corner | 12.5 min | 10.2 min | 11.9 min |
+| first | Whole circuit, 10 MHz reference, N = 185, 0.37 us; at slow also with the reference's first edge 0 to 4 ns later | 2.5 min a run | 3.2 min | 2.7 min, and 1.8 to 1.9 min a phase | 3.2 min |
+| search | Whole circuit, 20 MHz reference, N = 94, 0.85 us | 5 min | 6.4 min | | |
+| wake | Core, inductor, buffer and prescaler, 8 codes, 115 ns from enable, at -40 and 85 C | 4.5 min a run | 7.1 and 6.1 min | 5.8 and 5.7 min | 7.3 and 6.8 min |
+| startup | Same chain at code 31, 10 mismatch samples | 0.5 min a sample | 0.67 to 0.95 min a sample | | |
+| supply and sleep | VCO, bank drivers and routed logic, active at typical and in power-down at fast | 4.5 min together | 4.0 min | | 0.85 min |
+| model | 62 runs of the core, buffer and prescaler, the fit, and the model with the logic's RTL | 5 min a corner | 5.3 min | 4.3 min | 5.2 min |
+| buffer_loop, noise, varactor_bias | .ac loop gain in the extracted buffer; .noise with every phase-noise term; the varactor bias from power-down, .op and .noise | 1 min in all | 0.42 min | 0.32 min | 0.42 min |
+| logic_cases | Logic testbench in Icarus and Verilator, gate-level run, d_cosim smoke deck | 6 min with the flow and logic bench | 1.3 min | | |
+| logic | Verilator bench around the model, Icarus reset test | with logic_cases | 1.5 min | | |
+| flow | OpenROAD flow in the build (two threads), reports read by the bench | with logic_cases | 2.2 min | | |
+| caytune_core | DRC, LVS, extraction and core_top, beside caytune.toml on one core | 1 min | 1.1 min in all | | |
+| caytune_buffer | DRC, LVS, extraction and buffer_top at -40 and 85 C, beside caytune.toml on one core | 3 min | 2.0 min in all | | |
+| caytune_prescaler | DRC, LVS, extraction and prescaler_top at -40 and 85 C, beside caytune.toml on one core | 3 min | 3.8 min in all | | |
+| faults | Supply with inverting drivers; LVS of the two faulty layouts; model with a wrong bank unit; logic bench with the decision inverted | 20 min in all | 3.5, under 0.3, under 0.3, 5.0 and 1.4 min | 4.6 min (model) | 4.6 min (model) |
 
 The times are the wall time of each run folder of that CI run, from its deck to
 its last log, while the other runs shared the 8 cores (the flow's from its
@@ -318,10 +323,15 @@ its first to its last file); signoff reports no CPU time for each run. The
 budgets are those of the plan, rebased on the drawn core. The drawn buffer
 and prescaler in every chain cost about two thirds more a run of the bands
 and model benches, which the move to trapezoidal integration at 10 ps paid
-for (doc/cpu.rst). wake is over its own budget by up to 1.0 min a run and a
-start-up sample by 0.1 min, while every other bench and the faults stay
-inside theirs, and the whole run takes 116.6 of the 150 core-minutes
-(signoff/pending).
+for (doc/cpu.rst). first's five phase runs at slow take the plan's 10 min
+for the extraction in the whole-circuit runs and 2.5 min of the faults',
+so first has 20 min for its eight runs and took 18.5 min. In this run bands,
+first at tt and fast, search, wake, the start-up samples, the model at tt
+and fast, supply and sleep, the faults (19.7 min against 17.5) and the
+core's and prescaler's configurations are over their budgets, and the
+whole run took 155.3 core-minutes against the
+ceiling of 150 (signoff/pending), on a machine that ran the unchanged bands
+deck at least a tenth slower than on the day of the run of commit 552d873.
 
 Each bench's accuracy settings come from a recorded comparison against a
 tighter run (`doc/cpu.rst`). The decision, settling, band-table, merge, model-fit,
@@ -372,24 +382,21 @@ rule for every N), so the present logic decides every N of the sweep as the
 swept logic did.
 
 The whole CI run (`.ci/run`, with the build and the flow, the unit tests,
-the layout rule script and the four `signoff run`s) took 25 min 5 s of wall
-time and 116.6 core-minutes (115.1 user and 1.5 system, `time .ci/run` with
-an empty HOME) on a clean clone of commit 552d873 with 8 cores. The verdicts
+the layout rule script and the four `signoff run`s) took 30 min 16 s of wall
+time and 155.3 core-minutes (153.4 user and 1.9 system, `time .ci/run` with
+an empty HOME) on a clean clone of commit 9aca5fb with 8 cores. The verdicts
 were as expected: SIGNOFF OPEN for caytune, with only the bias generator's
 noise failing and pending, and SIGNOFF PASS for caytune_core, caytune_buffer
 and caytune_prescaler, with all five planted faults caught. The
 configurations of the drawn blocks ran beside caytune.toml, one core each,
-for 0.8 to 3.0 minutes. The clean-clone run of commit
-f9f2bef before it failed: with a shunt of 0.1 pA/V for the whole
-configuration, two bands runs and one of the model's table runs at slow
-stopped on their operating points (doc/failures.rst 1.33), which 552d873
-mends. The clean-clone run of commit 7b771f2, which after 552d873 changed
-only records, pending, the datasheet table's labels and the grid record's
-heading, gave an identical values.csv and the same verdicts in 24 min 37 s
-and 116.0 core-minutes (114.5 user, 1.4 system). The run of the last commit
-with the core alone drawn, 4d6d69e, took
-26 min 7 s and 123.0 core-minutes, and one run's CPU figures vary by about a
-quarter on this machine.
+for 1.1 to 3.8 minutes. The run is over the ceiling of 150 core-minutes
+(signoff/pending), against 116.6 in the run of commit 552d873. The five
+phase runs of first at slow took 1.8 to 1.9 min each. The bands deck,
+unchanged since that run, took 10.2 min at typical alone on the machine
+that day (611 s user, `signoff sim`), against 9.3 min under load in the run
+of 552d873, so the machine ran at least a tenth slower. Earlier runs took
+24 min 37 s to 26 min 7 s and 116.0 to 123.0 core-minutes, and one run's
+CPU figures vary by about a quarter on this machine.
 
 Where the specification and the design review are satisfied, and what is not
 met yet, is kept in `doc/design_review.rst`, `doc/failures.rst`,
