@@ -211,6 +211,7 @@ def judge(trace, n, vdd, settle=20e-9, span=60e-9):
     if len(ref_edges) < 3:
         raise TraceError("fewer than three ref edges")
     period = (ref_edges[-1] - ref_edges[0]) / (len(ref_edges) - 1)
+    target = n / period
     check_reset(trace, enable[0], vdd)
     threshold = rule_threshold(n)
 
@@ -240,7 +241,7 @@ def judge(trace, n, vdd, settle=20e-9, span=60e-9):
         expected = freq * (end - start) / 8
         keep = 4 * count > threshold
         kept = bool(after >> trial & 1)
-        agrees = bit > 0 or kept == (freq > n / period)
+        agrees = bit > 0 or kept == (freq > target)
         if bit < 4:
             ahead = min(when + settle + span, trace["time"][-1])
             next_freq = tank_frequency(tank_edges, when + settle, ahead)
@@ -251,7 +252,7 @@ def judge(trace, n, vdd, settle=20e-9, span=60e-9):
         length_ok = window_start is not None and abs(window_start - start) < div8_period
         decisions.append({
             "time": when, "bit": trial, "count": count, "expected": expected,
-            "freq": freq, "target": n / period, "next_freq": next_freq, "kept": kept,
+            "freq": freq, "target": target, "next_freq": next_freq, "kept": kept,
             "rule": keep,
             "window": end - start, "window_start": window_start, "start": start,
             "right": (keep == kept and agrees and abs(count - expected) <= 1 and moved
